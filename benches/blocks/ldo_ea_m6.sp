@@ -1,0 +1,109 @@
+ldo_ea second-stage current balance at the typical operating point
+.include ../../ip/ldo_ea.sp
+.include ../../ip/ldo_pass.sp
+.include ../../ip/ldo_div.sp
+.param vgmid=1.0 wtrim=2.75
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vin 0.5
+
+* pass device with vout held at 1.0 V, gate swept
+vgate gate 0 1.0
+xpass vin gate vout 0 ldo_pass
+xdiv vout fb 0 ldo_div
+vhold vout 0 1.0
+
+* bias stand-in, four mirror units fed with 5 uA
+ibias vbp 0 5u
+xbias1 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias2 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias3 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias4 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* amplifier with equal inputs and vg held at the mid value
+* With equal inputs the first stage is symmetric, so n1 sits at the drain voltage of m3.
+vinm inm 0 0.6
+vinp inp 0 0.6
+xea vin 0 vbp inm inp n1 vg ldo_ea
+vforce vg 0 {vgmid}
+
+* one m6 unit at the same bias
+vunit unitdrain 0 {vgmid}
+xunit unitdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+
+* trial sink of whole units and one trimmed unit
+vtrial trialdrain 0 {vgmid}
+xtrial1 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial2 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial3 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial4 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial5 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial6 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial7 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial8 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial9 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial10 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrial11 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xtrim trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrim} l=1.2 ad={0.29*wtrim} as={0.29*wtrim} pd={2*(wtrim+0.29)} ps={2*(wtrim+0.29)}
+
+.control
+set num_threads=1
+
+* gate voltage of the pass device at both loads
+dc vgate 0.3 1.7 0.5m
+meas dc vg_light_v when i(vhold)=0.1m
+meas dc vg_full_v when i(vhold)=10m
+let vg_mid_v = (vg_light_v + vg_full_v) / 2
+echo "vg_light_v = $&vg_light_v"
+echo "vg_full_v = $&vg_full_v"
+echo "vg_mid_v = $&vg_mid_v"
+
+* currents of the block as drawn
+* Plots change with every analysis, so values carried across runs are kept as variables.
+set vgmid = "$&vg_mid_v"
+alterparam vgmid = $vgmid
+reset
+op
+let i7 = 0
+let i6 = 0
+foreach suffix a b c d e f g h i j k l m n o p q r s t u v w x
+  let i7 = i7 + @m.xea.xm7{$suffix}.msky130_fd_pr__pfet_01v8[id]
+end
+foreach suffix a b c d e f g h i j k l
+  let i6 = i6 + @m.xea.xm6{$suffix}.msky130_fd_pr__nfet_01v8[id]
+end
+let iunit = @m.xunit.msky130_fd_pr__nfet_01v8[id]
+let i7_ua = i7 * 1e6
+let i6_ua = i6 * 1e6
+let imbalance_na = (i6 - i7) * 1e9
+let units_needed = i7 / iunit
+let n1_mir_mv = (v(n1) - v(xea.mir)) * 1000
+echo "i7_ua = $&i7_ua"
+echo "i6_ua = $&i6_ua"
+echo "imbalance_na = $&imbalance_na"
+echo "units_needed = $&units_needed"
+echo "n1_mir_mv = $&n1_mir_mv"
+set i7 = "$&i7"
+
+* trimmed width that balances eleven whole units, by bisection
+set low = 0.42
+set high = 5.5
+let step = 0
+repeat 14
+  let wtry = ($low + $high) / 2
+  set wtry = "$&wtry"
+  alterparam wtrim = $wtry
+  reset
+  op
+  let excess = -i(vtrial) - $i7
+  if excess > 0
+    set high = $wtry
+  else
+    set low = $wtry
+  end
+end
+let trim_w_um = ($low + $high) / 2
+echo "trim_w_um = $&trim_w_um"
+.endc
+.end

@@ -1,0 +1,57 @@
+rev-rail dc: regulated output, amplifier offset and quiescent current
+.include ../ip/ldo.sp
+.param iload=1e-2
+
+vsup supply 0 {vdd}
+rsup supply vin 0.5
+vref0 ref0 0 0.6
+rref ref0 vref 10k
+xdut vin 0 vref vout vout ldo
+cl vout 0 50p
+rload vout 0 {1.0/iload}
+
+* start at the regulating point, so that no supply ramp is needed
+.nodeset v(vout)=1.0 v(xdut.fb)=0.6 v(xdut.vg)=VG_NODESET
+
+.control
+set num_threads=1
+save v(vout) v(vref) v(vin) v(xdut.fb) v(xdut.vg) v(xdut.n1) v(xdut.vbp) v(xdut.xea.tail) i(vsup) IBIAS_SAVE ITAIL_SAVE
+tran 20n 14u
+
+let rl = @rload[resistance]
+let iq = -i(vsup) - v(vout)/rl
+let vos = v(xdut.fb) - v(vref)
+let vsd5 = v(vin) - v(xdut.xea.tail)
+let vsd7 = v(vin) - v(xdut.vg)
+let itail = ITAIL_EXPR
+let ibias = IBIAS_EXPR
+
+* settled end of the run
+meas tran m_vout avg v(vout) from=12u to=14u
+meas tran m_vos avg vos from=12u to=14u
+meas tran m_iq avg iq from=12u to=14u
+meas tran m_vg avg v(xdut.vg) from=12u to=14u
+meas tran m_vsd5 avg vsd5 from=12u to=14u
+meas tran m_vsd7 avg vsd7 from=12u to=14u
+meas tran m_itail avg itail from=12u to=14u
+meas tran m_ibias avg ibias from=12u to=14u
+meas tran m_ripple pp v(vout) from=12u to=14u
+
+echo "vout_v = $&m_vout"
+let err = (m_vout - 1.0)*1000
+echo "vout_err_mv = $&err"
+let vos_mv = m_vos*1000
+echo "vos_mv = $&vos_mv"
+let iq_ua = m_iq*1e6
+echo "iq_ua = $&iq_ua"
+echo "vg_v = $&m_vg"
+echo "vsd5_v = $&m_vsd5"
+echo "vsd7_v = $&m_vsd7"
+let itail_ua = m_itail*1e6
+echo "itail_ua = $&itail_ua"
+let ibias_ua = m_ibias*1e6
+echo "ibias_ua = $&ibias_ua"
+let ripple_mv = m_ripple*1000
+echo "ripple_mv = $&ripple_mv"
+.endc
+.end

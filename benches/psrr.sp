@@ -1,0 +1,29 @@
+rev-rail psrr: supply rejection, AC on vin
+.include ../ip/ldo.sp
+.param iload=1e-2
+
+vsup supply 0 dc {vdd} ac 1
+rsup supply vin 0.5
+vref0 ref0 0 0.6
+rref ref0 vref 10k
+xdut vin 0 vref vout vout ldo
+cl vout 0 50p
+rload vout 0 {1.0/iload}
+
+.nodeset v(vout)=1.0 v(xdut.fb)=0.6 v(xdut.vg)=VG_NODESET
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let ibias = IBIAS_EXPR
+let ibias_ua = ibias*1e6
+echo "vout_op_v = $&v(vout)" > op.txt
+echo "ibias_op_ua = $&ibias_ua" >> op.txt
+echo "vout_op_v = $&v(vout)"
+echo "ibias_op_ua = $&ibias_ua"
+ac dec 20 1k 100meg
+wrdata psrr.dat v(vout) v(vin)
+.endc
+.end

@@ -1,0 +1,25 @@
+rev-rail startup: supply ramp from 0 V to vdd in 10 us, every node starting at 0 V
+.include ../ip/ldo.sp
+.param iload=1e-2
+
+vsup supply 0 pwl(0 0 10u {vdd})
+rsup supply vin 0.5
+vref0 ref0 0 0.6
+rref ref0 vref 10k
+xdut vin 0 vref vout vout ldo
+cl vout 0 50p
+rload vout 0 {1.0/iload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) IBIAS_SAVE
+tran 10n 50u uic
+wrdata startup.dat v(vout)
+let ibias = IBIAS_EXPR
+meas tran m_ibias avg ibias from=48u to=50u
+let ibias_ua = m_ibias*1e6
+echo "ibias_ua = $&ibias_ua"
+.endc
+.end

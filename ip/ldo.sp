@@ -1,0 +1,24 @@
+* rev-rail regulator: blocks wired as in the datasheet's block diagram
+.include ldo_bias.sp
+.include ldo_ea.sp
+.include ldo_comp.sp
+.include ldo_pass.sp
+.include ldo_div.sp
+
+.subckt ldo vin vss vref vout sns
+
+xbias vin vss vbp ldo_bias
+xea vin vss vbp fb vref n1 vg ldo_ea
+xcomp n1 vg ldo_comp
+xpass vin vg vout vss ldo_pass
+xdiv sns fb vss ldo_div
+
+* wire estimates between blocks
+cw_vbp vbp vss 30f
+cw_fb fb vss 20f
+cw_n1 n1 vss 15f
+cw_vg vg vss 40f
+cw_vref vref vss 20f
+cw_sns sns vss 30f
+
+.ends ldo
