@@ -11,11 +11,11 @@ cl vout 0 50p
 rload vout 0 {1.0/iload}
 
 * start at the regulating point, so that no supply ramp is needed
-.nodeset v(vout)=1.0 v(xdut.fb)=0.6 v(xdut.vg)=VG_NODESET
+.nodeset v(vout)=1.0 v(xdut.fb)=0.6 v(xdut.vg)=1.1
 
 .control
 set num_threads=1
-save v(vout) v(vref) v(vin) v(xdut.fb) v(xdut.vg) v(xdut.n1) v(xdut.vbp) v(xdut.xea.tail) i(vsup) IBIAS_SAVE ITAIL_SAVE
+save v(vout) v(vref) v(vin) v(xdut.fb) v(xdut.vg) v(xdut.n1) v(xdut.vbp) v(xdut.xea.tail) i(vsup) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xea.xm5a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5d.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5e.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5f.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5g.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5h.msky130_fd_pr__pfet_01v8[id]
 tran 20n 14u
 
 let rl = @rload[resistance]
@@ -23,8 +23,8 @@ let iq = -i(vsup) - v(vout)/rl
 let vos = v(xdut.fb) - v(vref)
 let vsd5 = v(vin) - v(xdut.xea.tail)
 let vsd7 = v(vin) - v(xdut.vg)
-let itail = ITAIL_EXPR
-let ibias = IBIAS_EXPR
+let itail = (@m.xdut.xea.xm5a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5b.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5c.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5d.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5e.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5f.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5g.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5h.msky130_fd_pr__pfet_01v8[id])
+let ibias = @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 
 * settled end of the run
 meas tran m_vout avg v(vout) from=12u to=14u

@@ -14,14 +14,14 @@ rload vout 0 {1.0/iload}
 vprobe sns vout dc 0 ac 1
 iinj 0 vout dc 0 ac 0
 
-.nodeset v(vout)=1.0 v(xdut.fb)=0.6 v(xdut.vg)=VG_NODESET
+.nodeset v(vout)=1.0 v(xdut.fb)=0.6 v(xdut.vg)=1.1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let ibias = IBIAS_EXPR
+let ibias = @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 let ibias_ua = ibias*1e6
 echo "vout_op_v = $&v(vout)" > op.txt
 echo "ibias_op_ua = $&ibias_ua" >> op.txt

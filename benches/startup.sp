@@ -14,10 +14,10 @@ rload vout 0 {1.0/iload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) IBIAS_SAVE
+save v(vout) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 tran 10n 50u uic
 wrdata startup.dat v(vout)
-let ibias = IBIAS_EXPR
+let ibias = @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 meas tran m_ibias avg ibias from=48u to=50u
 let ibias_ua = m_ibias*1e6
 echo "ibias_ua = $&ibias_ua"

@@ -9,7 +9,7 @@ xdut vin 0 vref vout vout ldo
 cl vout 0 50p
 iload vout 0 pwl(0 100u 20u 100u 21u 10m 40u 10m 41u 100u 60u 100u)
 
-.nodeset v(vout)=1.0 v(xdut.fb)=0.6 v(xdut.vg)=VG_NODESET
+.nodeset v(vout)=1.0 v(xdut.fb)=0.6 v(xdut.vg)=1.1
 
 .control
 set num_threads=1

@@ -1,13 +1,11 @@
 .subckt ldo_comp n1 vg
 
 * miller capacitor
-* 47 um square, about 4.4 pF, sets the unity-gain frequency near 2.5 MHz
-xcc n1 mid sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+xcc n1 mid sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5 $ 2.26 pF puts the unity-gain frequency near 2.5 MHz
 
 * nulling resistor
-* about 3 kOhm, above 1/gm6 so that the zero sits in the left half plane
-* the body goes to vg because the block has no ground pin
-xrz mid vg vg sky130_fd_pr__res_high_po w=1 l=8
+* The resistor body and the wire estimate of mid go to vg because the block has no ground pin.
+xrz mid vg vg sky130_fd_pr__res_high_po w=1 l=24 $ 8.2 kOhm, over three times 1/gm6, moves the zero left to near 12 MHz
 
 * wire estimates
 cw_mid mid vg 5f

@@ -1,4 +1,5 @@
 ldo_ea closed around the pass device and divider
+.include ../../ip/ldo_bias.sp
 .include ../../ip/ldo_ea.sp
 .include ../../ip/ldo_comp.sp
 .include ../../ip/ldo_pass.sp
@@ -11,12 +12,8 @@ rsupply supply vin 0.5
 vref ref 0 0.6
 rref ref inp 10k
 
-* bias stand-in, four mirror units fed with 5 uA
-ibias vbp 0 5u
-xbias1 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias2 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias3 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias4 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bias
+xbias vin 0 vbp ldo_bias
 
 * regulator
 xea vin 0 vbp fb inp n1 vg ldo_ea
@@ -25,12 +22,12 @@ xpass vin vg vout 0 ldo_pass
 xdiv vout fb 0 ldo_div
 
 * wire estimates
-cw_vbp vbp 0 20f
-cw_inp inp 0 10f
-cw_fb fb 0 10f
-cw_n1 n1 0 10f
-cw_vg vg 0 30f
-cw_vout vout 0 50f
+cw_vbp vbp 0 30f
+cw_inp inp 0 20f
+cw_fb fb 0 20f
+cw_n1 n1 0 15f
+cw_vg vg 0 40f
+cw_vout vout 0 30f
 
 * load
 cload vout 0 50p
@@ -63,7 +60,7 @@ foreach load 0.1e-3 10e-3
   meas tran vout_min min v(vout) from=15u to=20u
   meas tran vout_max max v(vout) from=15u to=20u
   let iload_ma = $load * 1000
-  let ripple_mv = (vout_max - vout_min) * 1000
+  let vout_pp_mv = (vout_max - vout_min) * 1000
   echo "iload_ma = $&iload_ma"
   echo "vout_v = $&vout_v"
   echo "vos_mv = $&vos_mv"
@@ -72,7 +69,10 @@ foreach load 0.1e-3 10e-3
   echo "itail_ua = $&itail_ua"
   echo "vsd7_v = $&vsd7_v"
   echo "n1_v = $&n1_v"
-  echo "ripple_mv = $&ripple_mv"
+  echo "vout_pp_mv = $&vout_pp_mv"
+  if itail_ua < 1
+    echo "Error: tail current below 1 uA, the bias sits in its off state"
+  end
 end
 .endc
 .end

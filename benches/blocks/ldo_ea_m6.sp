@@ -1,8 +1,9 @@
-ldo_ea second-stage current balance at the typical operating point
+ldo_ea second-stage current balance at the mid-load gate voltage
+.include ../../ip/ldo_bias.sp
 .include ../../ip/ldo_ea.sp
 .include ../../ip/ldo_pass.sp
 .include ../../ip/ldo_div.sp
-.param vgmid=1.0 wtrim=2.75
+.param vgmid=1.0 wtrial=4.125
 
 * supply
 vsupply supply 0 {vdd}
@@ -14,12 +15,8 @@ xpass vin gate vout 0 ldo_pass
 xdiv vout fb 0 ldo_div
 vhold vout 0 1.0
 
-* bias stand-in, four mirror units fed with 5 uA
-ibias vbp 0 5u
-xbias1 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias2 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias3 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias4 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bias
+xbias vin 0 vbp ldo_bias
 
 * amplifier with equal inputs and vg held at the mid value
 * With equal inputs the first stage is symmetric, so n1 sits at the drain voltage of m3.
@@ -28,24 +25,24 @@ vinp inp 0 0.6
 xea vin 0 vbp inm inp n1 vg ldo_ea
 vforce vg 0 {vgmid}
 
-* one m6 unit at the same bias
+* one mirror unit at the same bias
 vunit unitdrain 0 {vgmid}
-xunit unitdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xunit unitdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=4.125 l=3.6 ad=1.19625 as=1.19625 pd=8.83 ps=8.83
 
-* trial sink of whole units and one trimmed unit
+* trial sink of twelve units of adjustable width
 vtrial trialdrain 0 {vgmid}
-xtrial1 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial2 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial3 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial4 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial5 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial6 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial7 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial8 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial9 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial10 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrial11 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xtrim trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrim} l=1.2 ad={0.29*wtrim} as={0.29*wtrim} pd={2*(wtrim+0.29)} ps={2*(wtrim+0.29)}
+xtrial1 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial2 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial3 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial4 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial5 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial6 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial7 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial8 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial9 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial10 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial11 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial12 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
 
 .control
 set num_threads=1
@@ -85,15 +82,17 @@ echo "imbalance_na = $&imbalance_na"
 echo "units_needed = $&units_needed"
 echo "n1_mir_mv = $&n1_mir_mv"
 set i7 = "$&i7"
+if i7 < 1e-6
+  echo "Error: second stage current below 1 uA, the bias sits in its off state"
+end
 
-* trimmed width that balances eleven whole units, by bisection
-set low = 0.42
-set high = 5.5
-let step = 0
+* unit width that balances twelve units, by bisection inside the 3 to 5 um model bin
+set low = 3.5
+set high = 4.125
 repeat 14
   let wtry = ($low + $high) / 2
   set wtry = "$&wtry"
-  alterparam wtrim = $wtry
+  alterparam wtrial = $wtry
   reset
   op
   let excess = -i(vtrial) - $i7
@@ -103,7 +102,7 @@ repeat 14
     set low = $wtry
   end
 end
-let trim_w_um = ($low + $high) / 2
-echo "trim_w_um = $&trim_w_um"
+let unit_w_um = ($low + $high) / 2
+echo "unit_w_um = $&unit_w_um"
 .endc
 .end
