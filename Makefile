@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc loop step psrr startup noise
 
-.PHONY: all typical test check lock clean
+.PHONY: all typical test check lock clean blocks
 
 all: typical
 
@@ -33,3 +33,10 @@ lock:
 
 clean:
 	rm -rf build
+
+# every block testbench at the three corners
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+blocks:
+	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
+	  echo "== $$bench $$corner"; benches/blocks/run $$bench $$corner || exit 1; \
+	done; done

@@ -1,4 +1,3 @@
-* rev-rail regulator: blocks wired as in the datasheet's block diagram
 .include ldo_bias.sp
 .include ldo_ea.sp
 .include ldo_comp.sp

@@ -1,0 +1,15 @@
+# Test cases
+
+The measurement tests read these inputs. All of them are the project's own.
+
+| File | Made by | Contents |
+|---|---|---|
+| loop_v.dat, loop_i.dat | make_cases.py | the two runs of Tian's method on a loaded two-pole loop with a known phase margin |
+| loop_v_garbled.dat | make_cases.py | loop_v.dat with one unparsable number |
+| startup_whole.dat | make_cases.py | a supply-ramp waveform with an overshoot and a dip, settling at 12.333 us |
+| startup_truncated.dat | make_cases.py | the same waveform, stopped at 30 us of its 40 us |
+| op_regulating.txt, op_dead_bias.txt | make_cases.py | operating points inside the regulating band and in the zero-current bias state |
+| loop_dead_bias.sp | hand-written | the loop testbench with vbp tied to vin, which the loop measurement must refuse |
+| loop_live_bias.sp | hand-written | its twin with the bias connected, which the loop measurement must accept |
+
+`python3 tests/cases/make_cases.py` writes the generated files again.
