@@ -1,6 +1,6 @@
 # rev-rail
 
-rev-rail is a capacitor-less 1.0 V low-dropout regulator for the clock-recovery PLL of an optical-link transceiver, designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. Its output stays within ±15 mV of 1.0 V untrimmed, over process, supply, temperature (-40 to 105 C) and mismatch.
+rev-rail is a capacitor-less 1.0 V low-dropout regulator for the clock-recovery PLL of an optical-link transceiver, designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. It is designed to keep its output within ±15 mV of 1.0 V untrimmed, over process, supply, temperature (-40 to 105 C) and mismatch, and the results below show how far the schematic meets that.
 
 A two-stage Miller error amplifier drives the gate of a native NMOS source follower whose drain is the supply. A five-unit poly divider of ratio 0.6 feeds the output back to the amplifier's inverting input, and a beta-multiplier biases every stage.
 
