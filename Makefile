@@ -5,12 +5,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc loop step psrr startup noise
 
-.PHONY: all typical test check lock clean blocks
+.PHONY: all typical test check lock clean blocks crossings crossing-runs layout layout-png
 
 all: typical
 
-# typical results table, schematic at tt
-typical:
+# typical results table at tt, with ldo_ea extracted from its layout
+typical: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/ldo.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
@@ -20,13 +20,29 @@ typical:
 test:
 	$(PYTHON) -m pytest -q
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ldo_ea layout from its Magic script. Magic leaves a failed script without an error status,
+# so the target checks that the GDS was written.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@test -f "$(MAGICRC)" || { echo "layout: no sky130A.magicrc under PDK_ROOT" >&2; exit 1; }
+	@mkdir -p build/layout
+	@rm -f build/layout/ldo_ea.gds
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ldo_ea.tcl < /dev/null > ldo_ea.log 2>&1; \
+	  test -s ldo_ea.gds || { tail -n 20 ldo_ea.log; echo "layout: layout/ldo_ea.tcl wrote no GDS" >&2; exit 1; }
+
+# picture of the layout for the documents, drawn with KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: layout
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/ldo_ea.gds doc/ldo_ea_layout.png
 
 lock:
 	$(SIGNOFF) lock
@@ -40,3 +56,36 @@ blocks:
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  echo "== $$bench $$corner"; benches/blocks/run $$bench $$corner || exit 1; \
 	done; done
+
+# block testbenches at the corner crossings, whole regulator at the two supply crossings
+CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
+WHOLE_CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd
+WHOLE_BENCHES := loop startup
+WHOLE_CORNER_ss_cold_high_vdd := ss_cold
+WHOLE_VDD_ss_cold_high_vdd := 1.95
+WHOLE_CORNER_ff_hot_low_vdd := ff_hot
+WHOLE_VDD_ff_hot_low_vdd := 1.7
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(BLOCK_BENCHES),build/crossings/blocks/$(crossing)/$(bench).log)) \
+  $(foreach crossing,$(WHOLE_CROSSINGS),$(foreach bench,$(WHOLE_BENCHES),build/crossings/ldo/$(crossing)/$(bench).log))
+
+# Three runs at a time, because the machine is shared. A failed run still leaves its log, which the
+# generator turns into a missing result and a non-zero exit.
+crossings: layout
+	@rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j3 crossing-runs
+	@$(PYTHON) -m revrail.crossings
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/blocks/%.log:
+	@mkdir -p $(@D)
+	@echo "== $(*F) $(*D)"
+	@status=0; benches/blocks/run $(*F) $(*D) > $@.part 2>&1 || status=$$?; \
+	  echo "exit status $$status" >> $@.part; mv $@.part $@
+
+build/crossings/ldo/%.log:
+	@mkdir -p $(@D)
+	@echo "== $(*F) $(*D)"
+	@status=0; $(SIGNOFF) sim signoff/ldo.toml $(*F) --corner $(WHOLE_CORNER_$(*D)) \
+	  --at vdd=$(WHOLE_VDD_$(*D)) --at iload=1e-4,1e-2 --out build/crossings/ldo/$* -j 1 > $@.part 2>&1 || status=$$?; \
+	  echo "exit status $$status" >> $@.part; mv $@.part $@

@@ -15,7 +15,7 @@ rload vout 0 {1.0/iload}
 
 .control
 set num_threads=1
-save v(vout) v(vref) v(vin) v(xdut.fb) v(xdut.vg) v(xdut.n1) v(xdut.vbp) v(xdut.xea.tail) i(vsup) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xea.xm5a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5d.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5e.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5f.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5g.msky130_fd_pr__pfet_01v8[id] @m.xdut.xea.xm5h.msky130_fd_pr__pfet_01v8[id]
+save v(vout) v(vref) v(vin) v(xdut.fb) v(xdut.vg) v(xdut.n1) v(xdut.vbp) v(xdut.xea.tail) v(xdut.xea.mir) i(vsup) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 tran 20n 14u
 
 let rl = @rload[resistance]
@@ -23,7 +23,7 @@ let iq = -i(vsup) - v(vout)/rl
 let vos = v(xdut.fb) - v(vref)
 let vsd5 = v(vin) - v(xdut.xea.tail)
 let vsd7 = v(vin) - v(xdut.vg)
-let itail = (@m.xdut.xea.xm5a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5b.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5c.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5d.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5e.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5f.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5g.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xea.xm5h.msky130_fd_pr__pfet_01v8[id])
+let vsd1 = v(xdut.xea.tail) - v(xdut.xea.mir)
 let ibias = @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 
 * settled end of the run
@@ -33,7 +33,7 @@ meas tran m_iq avg iq from=12u to=14u
 meas tran m_vg avg v(xdut.vg) from=12u to=14u
 meas tran m_vsd5 avg vsd5 from=12u to=14u
 meas tran m_vsd7 avg vsd7 from=12u to=14u
-meas tran m_itail avg itail from=12u to=14u
+meas tran m_vsd1 avg vsd1 from=12u to=14u
 meas tran m_ibias avg ibias from=12u to=14u
 meas tran m_ripple pp v(vout) from=12u to=14u
 
@@ -45,10 +45,9 @@ echo "vos_mv = $&vos_mv"
 let iq_ua = m_iq*1e6
 echo "iq_ua = $&iq_ua"
 echo "vg_v = $&m_vg"
+echo "vsd1_v = $&m_vsd1"
 echo "vsd5_v = $&m_vsd5"
 echo "vsd7_v = $&m_vsd7"
-let itail_ua = m_itail*1e6
-echo "itail_ua = $&itail_ua"
 let ibias_ua = m_ibias*1e6
 echo "ibias_ua = $&ibias_ua"
 let ripple_mv = m_ripple*1000

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a fault shown with a failing case, its fix in the plan, and the test or run that covers it in this project. Figures are from the schematic, from ``signoff run signoff/ldo.toml`` unless another run is named.
+Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from ``signoff run signoff/ldo.toml``, with ldo_ea extracted from its layout, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - At ss_cold a long pfet_01v8 diode needs 1.08 V at 2.5 uA, so 0.6 V + Vsg1 leaves M5 nothing and the tail collapses.
      - high
      - M1/M2 at L = 0.17 um, W/L 2118, 61 um2 a side, n-well on the common source. Vsd5 at ss_cold is 0.33 V.
-     - dc bench, which prints vsd5_v and itail_ua at every corner and both loads; step and psrr at ss_cold. The slow-cold crossing is not run yet.
+     - dc bench, which prints vsd5_v at every corner and both loads (0.298 V at ss_cold, 0.1 mA, schematic); the ldo_ea_loop block testbench, which prints itail_ua; step and psrr at ss_cold; ``make crossings``, which runs ldo_ea_loop at ss devices with low passives (vsd5_v 0.276 V, the least of every run) and the whole regulator at ss_cold with 1.95 V (doc/crossings.md).
    * - R2
      - Phase-margin budget with one pole and the wrong corner
      - At ff_hot and 0.1 mA the output pole falls near 10 MHz while the unity-gain frequency rises; the fb, mirror, Miller and Rz poles were left out.
      - high
      - Unity-gain frequency near 2.5 MHz at tt (2.46 MHz), every pole budgeted at ff_hot and 0.1 mA. No feed-forward capacitor was needed.
-     - loop bench at every corner and both loads, with unity-gain frequency and gain margin printed. Worst phase margin 69.7 degrees at ff_hot, 0.1 mA. The fast-hot low-supply crossing is not run yet.
+     - loop bench at every corner and both loads, with unity-gain frequency and gain margin printed. Worst phase margin 83.3 degrees at ff_hot, 0.1 mA, on the extracted ldo_ea. ``make crossings`` runs the loop at ff_hot with 1.7 V (83.3 degrees) and ldo_comp_loop at every crossing, the least 84.8 degrees (doc/crossings.md).
    * - R3
      - A failed simulation could read as a pass
      - A transient stopped by "timestep too small" leaves a partial waveform whose last sample passes as the final value; an AC deck can sit at a non-regulating operating point.
@@ -54,16 +54,64 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Without the compensation, the pass gate and the load, the loop oscillates or sits at vg = 0.6 V.
      - medium
      - The analog configuration of ldo_ea reuses the whole-regulator dc deck.
-     - Not covered yet: the ldo_ea layout and its configuration are not built. The schematic offset row runs on the whole-regulator dc deck.
+     - ``signoff run signoff/ldo_ea.toml``, whose output_error row runs the whole-regulator dc deck on the extracted ldo_ea at every corner (worst -7.30 mV at ff_hot, 10 mA) and ends in SIGNOFF PASS.
    * - R8
      - The noise stretch row had no budget
      - Divider and pair give about 48 nV/rtHz at vout, about 107 uVrms over twice a 2.5 MHz unity-gain frequency.
      - low
      - Noise line in the budget, weak-inversion pair.
-     - noise bench at every corner and both loads. The stretch row is missed: 152 uVrms at tt, 178 uVrms at ff_hot, both at 0.1 mA.
+     - noise bench at every corner and both loads. The stretch row is missed at ff_hot and 0.1 mA only (113.6 uVrms on the extracted ldo_ea). The first circuit gave 152 uVrms at tt and 178 uVrms at ff_hot.
    * - R9
      - Pass-device threshold at ss_cold
      - A hand estimate put vg above 1.42 V at W = 1.5 mm; a single-device run contradicted it.
      - low
      - Width set by simulation at ss_cold: six 100 um fingers at L = 0.55 um give vg = 1.277 V at 10 mA.
      - dc bench, which prints vg_v and vsd7_v at every corner and both loads (vsd7_v 0.42 V at ss_cold, 10 mA).
+   * - C1
+     - The mirror load sets the noise and much of the random offset
+     - At tt and 0.1 mA, M3 and M4 gave 81 % of the output noise power at 100 kHz, with gm3 = 68 uS against gm1 = 74 uS a side.
+     - high
+     - One 8.25/3.6 nfet_01v8_lvt a side over an 11.6 kOhm res_high_po source resistor, M6 alike; tail 20 uA, second stage 40 uA, Cc 4.5 pF, about 20 pF from vbp to vin. gm3/gm1 is 0.287 at tt, and the mirror gives 21.8 % of the noise power at 100 kHz. M6 is 0.2 % over the rule's width.
+     - noise bench at every corner (99.2 / 83.8 uVrms at tt); per-device noise record at 100 kHz in doc/design_notes.md, before and after; output_error row; ldo_ea_m6 block testbench for the M6 width.
+   * - C2
+     - ldo_comp had no ground pin
+     - The body of Rz and the wire estimate of its inner node were tied to vg.
+     - low
+     - ldo_comp has a vss port, and both go to vss.
+     - loop bench; ldo_comp_loop block testbench.
+   * - C3
+     - The crossings were not run
+     - The slow-cold and fast-hot low-supply crossings and the passive crossings were no make target.
+     - medium
+     - ``make crossings`` runs each block testbench at six crossings and the whole-regulator loop and start-up at the two supply crossings, and writes doc/crossings.md with its failures. All 46 results pass.
+     - doc/crossings.md, generated by revrail/crossings.py; tests/test_crossings.py.
+   * - C4
+     - The drawn core's own row would test nothing new
+     - A capacitance-only extraction leaves the DC offset as it is in the schematic.
+     - medium
+     - The ldo_ea configuration's one row is the output error with 30 fixed-seed mismatch samples on the whole-regulator dc deck. Its worth is its DRC, LVS and extraction.
+     - ``signoff run signoff/ldo_ea.toml``, SIGNOFF PASS.
+   * - C5
+     - The dc bench could not run on the extracted core
+     - It summed M5 device currents inside ldo_ea, and extraction renumbers the devices.
+     - high
+     - The dc bench probes only the nets tail and mir inside ldo_ea and prints vsd1_v. The tail current is measured by the ldo_ea_loop block testbench on the schematic.
+     - dc bench on the extracted core in both configurations.
+   * - C6
+     - A mirror in strong inversion takes the pair's drain headroom at ff_hot
+     - A 2/7.5 um mirror left Vsd1 at 72 mV at ff_hot and cost 13 dB of loop gain.
+     - high
+     - Source degeneration on M3, M4 and M6 alike, with low-threshold devices that give back the gate voltage the resistors take. Vsd1 is 0.180 V at ff_hot and 0.1 mA (schematic).
+     - dc bench, which prints vsd1_v at every corner and both loads.
+   * - C7
+     - Wire resistance in the drawn core is not simulated
+     - Extraction is capacitance only, so a shared source strap is invisible.
+     - medium
+     - M6 returns to vss on its own strap, the M3 and M4 resistors meet on a strap that reaches vss at one point, and every strap over 10 uA is metal. The largest input-referred effect estimated by hand is under 10 uV.
+     - layout/ldo_ea.tcl; the strap table in doc/design_notes.md, a hand estimate that no run checks.
+   * - C8
+     - Two planned faults could not be caught
+     - A slip in ip/ldo_ea.sp reaches no simulation once the core is extracted, and Rz ten times too low keeps the phase margin above 45 degrees.
+     - medium
+     - The circuit fault puts Cc from n1 to vss in ldo_comp, which gives -72.9 degrees at ff_hot and 0.1 mA. The layout fault moves the pair's bottom gate stubs so that the even fingers land on the other input.
+     - faults check in both configurations (cc_to_vss caught by spec:phase_margin, pair_gate_swap caught by lvs).

@@ -8,7 +8,7 @@
 
 xbias vin vss vbp ldo_bias
 xea vin vss vbp fb vref n1 vg ldo_ea
-xcomp n1 vg ldo_comp
+xcomp n1 vg vss ldo_comp
 xpass vin vg vout vss ldo_pass
 xdiv sns fb vss ldo_div
 

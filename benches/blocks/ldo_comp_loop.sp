@@ -17,7 +17,7 @@ xbias vin 0 vbp ldo_bias
 
 * regulator
 xea vin 0 vbp fb inp n1 vg ldo_ea
-xcomp n1 vg ldo_comp
+xcomp n1 vg 0 ldo_comp
 xpass vin vg vout 0 ldo_pass
 xdiv sns fb 0 ldo_div
 

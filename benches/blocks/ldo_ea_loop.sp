@@ -17,7 +17,7 @@ xbias vin 0 vbp ldo_bias
 
 * regulator
 xea vin 0 vbp fb inp n1 vg ldo_ea
-xcomp n1 vg ldo_comp
+xcomp n1 vg 0 ldo_comp
 xpass vin vg vout 0 ldo_pass
 xdiv vout fb 0 ldo_div
 
@@ -39,6 +39,10 @@ rload vout 0 {1.0/iload}
 + @m.xea.xm5c.msky130_fd_pr__pfet_01v8[id] @m.xea.xm5d.msky130_fd_pr__pfet_01v8[id]
 + @m.xea.xm5e.msky130_fd_pr__pfet_01v8[id] @m.xea.xm5f.msky130_fd_pr__pfet_01v8[id]
 + @m.xea.xm5g.msky130_fd_pr__pfet_01v8[id] @m.xea.xm5h.msky130_fd_pr__pfet_01v8[id]
++ @m.xea.xm5i.msky130_fd_pr__pfet_01v8[id] @m.xea.xm5j.msky130_fd_pr__pfet_01v8[id]
++ @m.xea.xm5k.msky130_fd_pr__pfet_01v8[id] @m.xea.xm5l.msky130_fd_pr__pfet_01v8[id]
++ @m.xea.xm5m.msky130_fd_pr__pfet_01v8[id] @m.xea.xm5n.msky130_fd_pr__pfet_01v8[id]
++ @m.xea.xm5o.msky130_fd_pr__pfet_01v8[id] @m.xea.xm5p.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -49,7 +53,7 @@ foreach load 0.1e-3 10e-3
   let vos = (v(fb) - v(inp)) * 1000
   let vsd5 = v(vin) - v(xea.tail)
   let vsd7 = v(vin) - v(vg)
-  let itail = 1e6 * (@m.xea.xm5a.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5b.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5c.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5d.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5e.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5f.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5g.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5h.msky130_fd_pr__pfet_01v8[id])
+  let itail = 1e6 * (@m.xea.xm5a.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5b.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5c.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5d.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5e.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5f.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5g.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5h.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5i.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5j.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5k.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5l.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5m.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5n.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5o.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5p.msky130_fd_pr__pfet_01v8[id])
   meas tran vout_v avg v(vout) from=18u to=20u
   meas tran vos_mv avg vos from=18u to=20u
   meas tran vg_v avg v(vg) from=18u to=20u

@@ -3,7 +3,7 @@ ldo_ea second-stage current balance at the mid-load gate voltage
 .include ../../ip/ldo_ea.sp
 .include ../../ip/ldo_pass.sp
 .include ../../ip/ldo_div.sp
-.param vgmid=1.0 wtrial=4.125
+.param vgmid=1.0 wtrial=8.25
 
 * supply
 vsupply supply 0 {vdd}
@@ -25,24 +25,21 @@ vinp inp 0 0.6
 xea vin 0 vbp inm inp n1 vg ldo_ea
 vforce vg 0 {vgmid}
 
-* one mirror unit at the same bias
+* one m4 unit with its source resistor at the same bias
 vunit unitdrain 0 {vgmid}
-xunit unitdrain n1 0 0 sky130_fd_pr__nfet_01v8 w=4.125 l=3.6 ad=1.19625 as=1.19625 pd=8.83 ps=8.83
+xunitr unitsource 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
+xunit unitdrain n1 unitsource 0 sky130_fd_pr__nfet_01v8_lvt w=8.25 l=3.6 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
 
-* trial sink of twelve units of adjustable width
+* trial sink of four units of adjustable width, each with its own resistor
 vtrial trialdrain 0 {vgmid}
-xtrial1 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial2 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial3 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial4 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial5 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial6 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial7 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial8 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial9 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial10 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial11 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
-xtrial12 trialdrain n1 0 0 sky130_fd_pr__nfet_01v8 w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrialr1 trialsource1 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
+xtrial1 trialdrain n1 trialsource1 0 sky130_fd_pr__nfet_01v8_lvt w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrialr2 trialsource2 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
+xtrial2 trialdrain n1 trialsource2 0 sky130_fd_pr__nfet_01v8_lvt w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrialr3 trialsource3 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
+xtrial3 trialdrain n1 trialsource3 0 sky130_fd_pr__nfet_01v8_lvt w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrialr4 trialsource4 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
+xtrial4 trialdrain n1 trialsource4 0 sky130_fd_pr__nfet_01v8_lvt w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
 
 .control
 set num_threads=1
@@ -64,13 +61,13 @@ reset
 op
 let i7 = 0
 let i6 = 0
-foreach suffix a b c d e f g h i j k l m n o p q r s t u v w x
+foreach suffix a b c d e f g h i j k l m n o p q r s t u v w x y z aa ab ac ad ae af
   let i7 = i7 + @m.xea.xm7{$suffix}.msky130_fd_pr__pfet_01v8[id]
 end
-foreach suffix a b c d e f g h i j k l
-  let i6 = i6 + @m.xea.xm6{$suffix}.msky130_fd_pr__nfet_01v8[id]
+foreach suffix a b c d
+  let i6 = i6 + @m.xea.xm6{$suffix}.msky130_fd_pr__nfet_01v8_lvt[id]
 end
-let iunit = @m.xunit.msky130_fd_pr__nfet_01v8[id]
+let iunit = @m.xunit.msky130_fd_pr__nfet_01v8_lvt[id]
 let i7_ua = i7 * 1e6
 let i6_ua = i6 * 1e6
 let imbalance_na = (i6 - i7) * 1e9
@@ -86,9 +83,9 @@ if i7 < 1e-6
   echo "Error: second stage current below 1 uA, the bias sits in its off state"
 end
 
-* unit width that balances twelve units, by bisection inside the 3 to 5 um model bin
-set low = 3.5
-set high = 4.125
+* unit width that balances four units, by bisection inside the model bin above 7 um
+set low = 7.0
+set high = 8.6
 repeat 14
   let wtry = ($low + $high) / 2
   set wtry = "$&wtry"

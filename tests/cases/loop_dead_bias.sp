@@ -14,7 +14,7 @@ rref ref0 vref 10k
 * the regulator wired as in ldo.sp, with the bias output shorted to the supply
 xbias vin 0 vin ldo_bias
 xea vin 0 vin fb vref n1 vg ldo_ea
-xcomp n1 vg ldo_comp
+xcomp n1 vg 0 ldo_comp
 xpass vin vg vout 0 ldo_pass
 xdiv sns fb 0 ldo_div
 cl vout 0 50p

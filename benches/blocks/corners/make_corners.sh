@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# writes the corner headers of the block testbenches (tt.spice, ss_cold.spice, ff_hot.spice)
+# writes the corner headers of the block testbenches: the three sign-off corners, then the crossings
 set -euo pipefail
 cd "$(dirname "$0")"
 kit='$PDK_ROOT/sky130A/libs.tech/combined'
@@ -28,4 +28,10 @@ done <<'LIST'
 tt:tt:nom:nom:27:1.8
 ss_cold:ss:high:high:-40:1.7
 ff_hot:ff:low:low:105:1.95
+ss_cold_high_vdd:ss:high:high:-40:1.95
+ff_hot_low_vdd:ff:low:low:105:1.7
+tt_passives_high:tt:high:high:27:1.8
+tt_passives_low:tt:low:low:27:1.8
+ss_cold_passives_low:ss:low:low:-40:1.7
+ff_hot_passives_high:ff:high:high:105:1.95
 LIST

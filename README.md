@@ -16,24 +16,30 @@ A two-stage Miller error amplifier drives the gate of a native NMOS source follo
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run `signoff run signoff/ldo.toml` that `make check` makes. Its report is `build/signoff/ldo/report.json`, and the table is printed by `python3 -m revrail.table build/signoff/ldo/spec/values.csv`. The output error is the mean minus and plus three sigma of 30 fixed-seed mismatch samples. A row given at tt only is specified at the typical corner alone.
+ldo_ea is drawn in Magic and extracted, and the other four blocks are simulated from their schematics. Every figure below comes from the run `signoff run signoff/ldo.toml` that `make check` makes, with ldo_ea extracted from its layout, unless its source says schematic. The schematic figures come from `signoff sim signoff/ldo.toml dc --schematic --corner CORNER`. The reports are `build/signoff/ldo/report.json` and `build/signoff/ldo_ea/report.json`, and a table is printed by `python3 -m revrail.table build/signoff/ldo/spec/values.csv`. Its netlist column reads schematic for `ldo.toml` runs, although the netlists that signoff writes for them hold the extracted ldo_ea. The output error is the mean minus and plus three sigma of 30 fixed-seed mismatch samples. A row given at tt only is specified at the typical corner alone.
 
-| Row | Load | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Output voltage | 0.1 / 10 mA | 1.0001 / 0.9999 V | 1.0001 / 0.9999 V | 1.0003 / 0.9999 V | 0.985 to 1.015 V |
-| Output error, mean ± 3 sigma | 0.1 mA | -7.10 to 7.57 mV | -7.32 to 7.70 mV | -6.57 to 7.28 mV | ±15 mV (stretch ±8 mV) |
-| Output error, mean ± 3 sigma | 10 mA | -7.32 to 7.35 mV | -7.46 to 7.56 mV | -6.96 to 6.89 mV | ±15 mV (stretch ±8 mV) |
-| Systematic input offset | 0.1 / 10 mA | 0.066 / -0.067 mV | 0.033 / -0.051 mV | 0.159 / -0.077 mV | ±1 mV |
-| Undershoot, 0.1 to 10 mA in 1 us | | 38.0 mV | 32.4 mV | 44.9 mV | 100 mV |
-| Overshoot, 10 to 0.1 mA in 1 us | | 51.0 mV | 46.8 mV | 52.3 mV | 100 mV |
-| Phase margin | 0.1 / 10 mA | 78.3 / 89.0 deg | 83.5 / 90.2 deg | 69.7 / 87.0 deg | 45 deg |
-| PSRR at 100 kHz | 10 mA | 48.2 dB | 46.4 dB | 50.7 dB | 22 dB |
-| Start-up, within 2 % from t = 0 | 0.1 / 10 mA | 7.39 / 7.37 us | 8.24 / 8.27 us | 6.33 / 6.22 us | 20 us |
-| Bias current after start-up | 0.1 / 10 mA | 5.04 / 5.03 uA | 3.59 / 3.58 uA | 7.23 / 7.23 uA | 1 uA |
-| Quiescent current | 0.1 mA | 70.7 uA | | | 120 uA |
-| Output noise, 10 kHz to 10 MHz | 0.1 / 10 mA | 152 / 134 uVrms | 127 / 113 uVrms | 178 / 152 uVrms | 100 uVrms (stretch) |
+| Row | Load | Source | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Output voltage | 0.1 / 10 mA | extracted | 1.0002 / 0.9997 V | 1.0002 / 0.9999 V | 1.0005 / 0.9995 V | 0.985 to 1.015 V |
+| Output error, mean ± 3 sigma | 0.1 mA | extracted | -6.49 to 6.69 mV | -6.60 to 6.69 mV | -6.32 to 7.04 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 10 mA | extracted | -6.98 to 6.19 mV | -6.89 to 6.39 mV | -7.30 to 6.02 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 0.1 mA | schematic | -5.75 to 5.63 mV | -6.01 to 5.77 mV | -5.20 to 5.66 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 10 mA | schematic | -6.25 to 5.13 mV | -6.31 to 5.47 mV | -6.21 to 4.68 mV | ±15 mV (stretch ±8 mV) |
+| Systematic input offset | 0.1 / 10 mA | extracted | 0.136 / -0.161 mV | 0.108 / -0.068 mV | 0.283 / -0.311 mV | ±1 mV |
+| Systematic input offset | 0.1 / 10 mA | schematic | 0.145 / -0.152 mV | 0.114 / -0.062 mV | 0.297 / -0.290 mV | ±1 mV |
+| Undershoot, 0.1 to 10 mA in 1 us | | extracted | 38.4 mV | 31.1 mV | 47.0 mV | 100 mV |
+| Overshoot, 10 to 0.1 mA in 1 us | | extracted | 53.3 mV | 47.2 mV | 58.9 mV | 100 mV |
+| Phase margin | 0.1 / 10 mA | extracted | 90.6 / 99.6 deg | 96.7 / 102.0 deg | 83.3 / 97.2 deg | 45 deg |
+| PSRR at 100 kHz | 10 mA | extracted | 45.4 dB | 44.0 dB | 46.8 dB | 22 dB |
+| Start-up, within 2 % from t = 0 | 0.1 / 10 mA | extracted | 8.28 / 8.12 us | 9.08 / 9.07 us | 7.29 / 7.28 us | 20 us |
+| Bias current after start-up | 0.1 / 10 mA | extracted | 5.04 / 5.03 uA | 3.59 / 3.58 uA | 7.23 / 7.23 uA | 1 uA |
+| Quiescent current | 0.1 mA | extracted | 90.5 uA | | | 120 uA |
+| Output noise, 10 kHz to 10 MHz | 0.1 / 10 mA | extracted | 99.2 / 83.8 uVrms | 86.9 / 73.7 uVrms | 113.6 / 95.8 uVrms | 100 uVrms (stretch) |
+| Drawn area of ldo_ea | | layout | 6798.7 um2 | | | |
 
-The noise stretch row is missed at every corner. The figure is a `.noise` estimate with the reference path noiseless. The Verilog-A model's undershoot against the transistors has no figure yet, because the model is not built. Both stand in `signoff/pending`, with the layout of ldo_ea, the planted faults, the crossings run and the datasheet.
+The drawn area is the figure ldo_ea.area_um2 of `signoff run signoff/ldo_ea.toml`, which ends in SIGNOFF PASS with DRC (KLayout and Magic), LVS and extraction clean and the output error met on the extracted core at the three corners. Extraction is capacitance only, so the figures on the extracted core hold no wire resistance. `doc/design_notes.md` gives a hand estimate of each strap's resistance and the offset it could cause.
+
+The noise stretch row is missed at ff_hot and 0.1 mA. The figure is a `.noise` estimate with the reference path noiseless. The Verilog-A model's undershoot against the transistors has no figure yet, because the model is not built. Both stand in `signoff/pending`, with the model's planted fault and the datasheet. Results at the corner crossings are in `doc/crossings.md`.
 
 ## Ports
 
@@ -47,17 +53,17 @@ The noise stretch row is missed at every corner. The figure is a `.noise` estima
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes their files. The devices are the kit's nfet_01v8, pfet_01v8, nfet_03v3_nvt, res_high_po and cap_mim_m3_1, with junction areas on every MOS and estimated wire capacitances (C elements named cw_NET) on every net that is not drawn.
+Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes their files. The netlists are hand-written, except `ip/ldo_ea.sp`, whose repeated units are typed out by `ip/ldo_ea.py` (a test checks that the two agree). The devices are the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, nfet_03v3_nvt, res_high_po and cap_mim_m3_1, with junction areas on every MOS and estimated wire capacitances (C elements named cw_NET) on every net that is not drawn.
 
 | Block | Ports | Contents |
 |---|---|---|
-| ldo_bias | vin vss vbp | beta-multiplier, NMOS 1:4 at 40/5 with a 10.7 kOhm source resistor, PMOS 1:1 mirror of 10/1 units, start-up branch; 5.0 uA a branch at tt |
-| ldo_ea | vin vss vbp inm inp n1 vg | pair of 4 x 90/0.17 a side with the n-well on the common source, mirror of 2 x 4.125/3.6 a side, tail of 8 units (9.9 uA), second stage of 12 x 4.08/3.6 against 24 units (30 uA), dummies |
-| ldo_comp | n1 vg | Rz of 8.2 kOhm (res_high_po) in series with Cc of 2.26 pF (cap_mim_m3_1) |
+| ldo_bias | vin vss vbp | beta-multiplier, NMOS 1:4 at 40/5 with a 10.7 kOhm source resistor, PMOS 1:1 mirror of 10/1 units, start-up branch, 24 PMOS capacitor units (about 20 pF) from vbp to vin; 5.0 uA a branch at tt |
+| ldo_ea | vin vss vbp inm inp n1 vg | pair of 4 x 90/0.17 a side with the n-well on the common source, low-threshold mirror of one 8.25/3.6 device a side over an 11.6 kOhm source resistor, tail of 16 units (19.7 uA), second stage of 4 x 8.265/3.6, each over its own 11.6 kOhm resistor, against 32 units (40 uA), dummies |
+| ldo_comp | n1 vg vss | Rz of 13.7 kOhm (res_high_po, body on vss) in series with Cc of 4.5 pF (cap_mim_m3_1) |
 | ldo_pass | vin vg vout vss | six 100/0.55 nfet_03v3_nvt fingers |
 | ldo_div | sns fb vss | five 9.6 kOhm res_high_po units of 2.85 x 83 um, two above fb and three below |
 
-The second-stage sink M6 is narrowed by 1.1 % from the published zero-offset rule, so that M6 and M7 balance at the drain voltages they really see. `doc/design_notes.md` gives the correction and the runs that found it.
+The second-stage sink M6 is widened by 0.2 % from the published zero-offset rule, so that M6 and M7 balance at the drain voltages they really see. `doc/design_notes.md` gives the correction and the runs that found it.
 
 ## Tools
 
@@ -68,6 +74,8 @@ The second-stage sink M6 is narrowed by 1.1 % from the published zero-offset rul
 | `signoff` | the project's sign-off command, installed on the machine and tested there (`signoff help`) |
 | Python 3 with numpy, scipy and pytest | measurements in `revrail/` and their tests |
 | GNU make | the build and the test command |
+| Magic (with the kit's `sky130A.magicrc`) | builds the ldo_ea layout from `layout/ldo_ea.tcl` |
+| KLayout Python module (`$PYTHON_EXE`) | draws `doc/ldo_ea_layout.png` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `make check` prints.
 
@@ -76,9 +84,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Command | What it does |
 |---|---|
 | `make` | simulates every testbench at tt and prints the typical results table |
-| `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make check` | the test command: pytest, then the layout build, then `signoff run` on every configuration in `signoff/` (`ldo.toml` and `ldo_ea.toml`), then the pending list |
 | `bash .ci/run` | installs what the checks use and runs `make check`, printing its wall time |
-| `benches/blocks/run BENCH CORNER` | runs a block testbench of `benches/blocks/` at tt, ss_cold or ff_hot |
+| `make layout` | builds `build/layout/ldo_ea.gds` from `layout/ldo_ea.tcl` |
+| `make layout-png` | redraws `doc/ldo_ea_layout.png` from that GDS |
+| `benches/blocks/run BENCH CORNER` | runs a block testbench of `benches/blocks/` at tt, ss_cold, ff_hot or one of the crossings that `benches/blocks/corners/make_corners.sh` writes |
+| `make crossings` | runs every block testbench at each corner crossing and the whole-regulator loop and start-up testbenches at the two supply crossings, three runs at a time, then writes `doc/crossings.md`, and ends non-zero when a run gives no result |
 
 While designing, one bench at one corner is run with `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
@@ -88,7 +99,7 @@ The testbenches in `benches/` are plain ngspice decks, named as the figures' pre
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| dc | 14 us transient from the regulating point, resistive load, mean of the last 2 us | vout_v, vout_err_mv, vos_mv, iq_ua, with vg_v, vsd5_v, vsd7_v, itail_ua, ibias_ua |
+| dc | 14 us transient from the regulating point, resistive load, mean of the last 2 us | vout_v, vout_err_mv, vos_mv, iq_ua, with vg_v, vsd1_v, vsd5_v, vsd7_v, ibias_ua |
 | loop | AC, loop broken between vout and sns, Tian's method | pm_deg, ugf_hz, gm_db |
 | step | load current 0.1 to 10 mA at 20 us and back at 40 us, 1 us edges | undershoot_mv, overshoot_mv |
 | psrr | AC on the supply, 10 mA | psrr_db at 100 kHz |
@@ -97,9 +108,20 @@ The testbenches in `benches/` are plain ngspice decks, named as the figures' pre
 
 Phase margin, undershoot, overshoot, settling time, supply rejection and integrated noise are computed by the post scripts in `revrail/`. Each refuses a run that ended before its stop time, a missing or garbled table, and an AC run whose operating point is outside 1.0 V ± 15 mV or whose bias current is under 1 uA. Their tests are in `tests/`, on signals with known answers, with the project's test inputs in `tests/cases/`.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff's faults check applies to a copy of the project. The check passes only when the named item then fails.
+
+| Patch | Slip | Configuration | Must fail |
+|---|---|---|---|
+| `cc_to_vss.patch` | Cc from n1 to vss instead of to Rz in ldo_comp | `signoff/ldo.toml` | phase_margin |
+| `pair_gate_swap.patch` | the even fingers of the input pair gated from the other input in `layout/ldo_ea.tcl`, rebuilt with `make layout` | `signoff/ldo_ea.toml` | lvs |
+
 ## Documents
 
 | Document | Contents |
 |---|---|
 | `doc/design_notes.md` | the offset correction and each design failure met, with its cause and fix |
 | `doc/design_review.rst` | the findings of the design review and the run that covers each |
+| `doc/ldo_ea_layout.png` | picture of the ldo_ea layout, generated by `make layout-png` |
+| `doc/crossings.md` | results at the corner crossings (supply against temperature, passives against devices), generated by `make crossings` |

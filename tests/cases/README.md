@@ -11,5 +11,9 @@ The measurement tests read these inputs. All of them are the project's own.
 | op_regulating.txt, op_dead_bias.txt | make_cases.py | operating points inside the regulating band and in the zero-current bias state |
 | loop_dead_bias.sp | hand-written | the loop testbench with vbp tied to vin, which the loop measurement must refuse |
 | loop_live_bias.sp | hand-written | its twin with the bias connected, which the loop measurement must accept |
+| crossings/blocks/tt_passives_low/*.log | a run of `make crossings` | the logs of every block testbench at one crossing, each ending in its exit status |
+| crossings/ldo/ss_cold_high_vdd/*.log, crossings/ldo/ff_hot_low_vdd/*.log | a run of `make crossings` | the logs of the whole-regulator loop and start-up runs at the two supply crossings |
+| crossings/loop_refused.log | hand-written | a loop log whose 10 mA run the loop measurement refused |
+| crossings/ldo_comp_loop_failed.log | hand-written | a block testbench log of a run that stopped out of regulation |
 
 `python3 tests/cases/make_cases.py` writes the generated files again.
