@@ -49,13 +49,13 @@ The mirror with its resistors now gives 21.8 % of the power at 100 kHz and the p
 
 The drop on the resistors is the bias current times a res_high_po ratio, so it is PTAT and does not follow the resistor corner. The low-threshold devices give back about the gate voltage that the drop takes, which keeps Vsd1 above the 0.15 V budget at ff_hot. The mirror's threshold mismatch now reaches the input through a gm ratio of 0.29, and the mismatch sigma of vos_mv at tt fell from 1.42 to 1.09 mV (30 samples, `signoff sim signoff/ldo.toml dc`).
 
-Three attempts were made at the 100 uVrms noise stretch row. The integrated figures below are from the noise testbench (10 kHz to 10 MHz, 0.1 / 10 mA).
+Three attempts were made at the 100 uVrms noise stretch row. The integrated figures below are from the noise testbench on the schematic (10 kHz to 10 MHz, 0.1 / 10 mA).
 
 | Attempt | Change | tt | ff_hot | Result |
 |---|---|---|---|---|
 | 1 | mirror units four times wider with source resistors, tail unchanged | 270 / 225 uVrms | 328 / 269 uVrms | The 100 kHz density fell to 47 nV/rtHz, but M6 grew four times by the rule and, degenerated, moved the second pole down. The phase margin fell to 51 degrees at ff_hot and the noise peaked near 2 MHz. |
 | 2 | tail 15 uA, low-threshold mirror over 15.7 kOhm, Rz 13.7 kOhm, 12 capacitor units (about 10 pF) from vbp to vin | 125 / 104 uVrms | 146 / 120 uVrms | Before the vbp filter was added, the bias noise that M7 puts on vg gave 72 % of the density at 2 MHz and 214 uVrms at tt, because the degenerated M6 holds vg less firmly. |
-| 3 | tail 20 uA, second stage 40 uA, 11.6 kOhm resistors, Cc 4.5 pF, 24 capacitor units (about 20 pF) from vbp to vin | 96.6 / 82.3 uVrms | 111.1 / 94.2 uVrms | ss_cold gives 84.4 / 72.2 uVrms. Only ff_hot at 0.1 mA misses. |
+| 3 | tail 20 uA, second stage 40 uA, 11.6 kOhm resistors, Cc 4.5 pF, 24 capacitor units (about 20 pF) from vbp to vin | 96.6 / 82.3 uVrms | 111.1 / 94.2 uVrms | ss_cold gives 84.4 / 72.2 uVrms. Only ff_hot at 0.1 mA misses. With ldo_ea extracted, `signoff run signoff/ldo.toml` gives 99.2 / 83.8 at tt, 86.9 / 73.7 at ss_cold and 113.6 / 95.8 uVrms at ff_hot. |
 
 The third attempt is the circuit as built. Above 1 MHz, where the loop gain has fallen, the noise that reaches vout is set by the divider (28 % at 2 MHz, ff_hot), the bias (21 %), M7 (11 %) and the pair (17 %). The mirror gives under 13 % there. A smaller divider (48 kOhm now, 40 kOhm at the bottom of its budget) would take a few percent more, at the cost of quiescent current. It was not among the three attempts, and the remaining miss of 11 % at ff_hot and 0.1 mA stays in `signoff/pending`.
 
