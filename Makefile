@@ -2,10 +2,11 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc loop step psrr startup noise
 
-.PHONY: all typical test check lock clean blocks crossings crossing-runs layout layout-png
+.PHONY: all typical test check lock clean blocks crossings crossing-runs layout layout-png model datasheet bursts
 
 all: typical
 
@@ -20,13 +21,20 @@ typical: layout
 test:
 	$(PYTHON) -m pytest -q
 
-check: test layout
+check: test layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Verilog-A model of the regulator, which the model bench loads
+model: build/model/ldo.osdi
+
+build/model/ldo.osdi: model/ldo.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # ldo_ea layout from its Magic script. Magic leaves a failed script without an error status,
 # so the target checks that the GDS was written.
@@ -89,3 +97,28 @@ build/crossings/ldo/%.log:
 	@status=0; $(SIGNOFF) sim signoff/ldo.toml $(*F) --corner $(WHOLE_CORNER_$(*D)) \
 	  --at vdd=$(WHOLE_VDD_$(*D)) --at iload=1e-4,1e-2 --out build/crossings/ldo/$* -j 1 > $@.part 2>&1 || status=$$?; \
 	  echo "exit status $$status" >> $@.part; mv $@.part $@
+
+# Datasheet from fresh runs at the three corners, not part of make check. matplotlib is needed only
+# here, so it goes into a venv of its own, which is also first on PATH for the benches' post scripts.
+DATASHEET_VENV := build/datasheet-venv
+DATASHEET_PACKAGES := numpy scipy matplotlib
+
+datasheet: build/layout/ldo_ea.gds $(DATASHEET_VENV)/installed
+	@start=$$(date +%s); \
+	  PATH="$(CURDIR)/$(DATASHEET_VENV)/bin:$$PATH" $(DATASHEET_VENV)/bin/python -m revrail.datasheet --signoff $(SIGNOFF) || exit 1; \
+	  echo "datasheet wall time: $$(( $$(date +%s) - start )) s"
+
+build/layout/ldo_ea.gds: layout/ldo_ea.tcl
+	@$(MAKE) --no-print-directory layout
+
+$(DATASHEET_VENV)/installed:
+	$(PYTHON) -m venv $(DATASHEET_VENV)
+	$(DATASHEET_VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(DATASHEET_PACKAGES)
+	@touch $@
+
+# Seeded load bursts through the Verilog-A model, refitted at each corner, not part of make check.
+# The table is written even when a corner fails, and the target then ends non-zero.
+bursts: build/layout/ldo_ea.gds build/model/ldo.osdi $(DATASHEET_VENV)/installed
+	@start=$$(date +%s); status=0; \
+	  PATH="$(CURDIR)/$(DATASHEET_VENV)/bin:$$PATH" $(DATASHEET_VENV)/bin/python -m revrail.bursts --signoff $(SIGNOFF) || status=$$?; \
+	  echo "bursts wall time: $$(( $$(date +%s) - start )) s"; exit $$status

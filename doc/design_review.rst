@@ -48,7 +48,7 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - At 0.1 mA the follower is in weak inversion, so a square-law model reads the undershoot about 65 % low.
      - medium
      - EKV pass device with gate capacitances, fitted per corner from a DC sweep of ldo_pass.
-     - Not covered yet: the model is not built. The sweep of Vgs against load current from 0.05 to 15 mA exists in the ldo_pass_dc block testbench.
+     - the model bench of ``signoff/ldo.toml``, which fits the EKV law to a gate sweep of ldo_pass from 0.05 to 15 mA at each corner, refuses a law that misses the sweep by more than 5 mV, and meets model_undershoot at every corner (-7.65 % at tt, -4.77 % at ss_cold, -5.80 % at ff_hot).
    * - R7
      - An ldo_ea testbench alone could not measure the offset row
      - Without the compensation, the pass gate and the load, the loop oscillates or sits at vg = 0.6 V.
@@ -114,4 +114,4 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - A slip in ip/ldo_ea.sp reaches no simulation once the core is extracted, and Rz ten times too low keeps the phase margin above 45 degrees.
      - medium
      - The circuit fault puts Cc from n1 to vss in ldo_comp, which gives -72.9 degrees at ff_hot and 0.1 mA. The layout fault moves the pair's bottom gate stubs so that the even fingers land on the other input.
-     - faults check in both configurations (cc_to_vss caught by spec:phase_margin, pair_gate_swap caught by lvs).
+     - faults check in both configurations (cc_to_vss caught by spec:phase_margin, pair_gate_swap caught by lvs, bias_resistor_wide caught by spec:iq). The last doubles the bias currents, and the refitted model moves with the blocks (undershoot 35.4 to 27.7 mV at tt, still -7.4 % from the transistors), so only a transistor row can catch it.

@@ -78,12 +78,8 @@ def margins(freq, gain):
     return f_unity, pm, gm
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args()
-    folder = args.dir or run_dir()
-    check_regulating(os.path.join(folder, "op.txt"))
+def read_loop(folder):
+    """Frequencies and return ratio from the loop_v.dat and loop_i.dat tables of a run."""
     voltage = read_table(os.path.join(folder, "loop_v.dat"),
                          ["frequency", "v(vout)", "v(vout)", "v(sns)", "v(sns)"])
     current = read_table(os.path.join(folder, "loop_i.dat"),
@@ -92,12 +88,22 @@ def main():
         raise MeasurementError("the two loop runs have different frequencies")
     gain = tian(complex_column(voltage, "v(vout)"), complex_column(voltage, "v(sns)"),
                 complex_column(current, "i(vprobe)"))
-    f_unity, pm, gm = margins(voltage["frequency"], gain)
+    return voltage["frequency"], gain
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args()
+    folder = args.dir or run_dir()
+    check_regulating(os.path.join(folder, "op.txt"))
+    freq, gain = read_loop(folder)
+    f_unity, pm, gm = margins(freq, gain)
     emit("dc_loop_gain_db", 20 * np.log10(abs(gain[0])))
     emit("ugf_hz", f_unity)
     emit("pm_deg", pm)
     if gm is None:
-        print(f"gain margin: the phase stays above -180 deg up to {voltage['frequency'][-1]:.3g} Hz")
+        print(f"gain margin: the phase stays above -180 deg up to {freq[-1]:.3g} Hz")
     else:
         emit("gm_db", gm)
 

@@ -23,6 +23,17 @@ def integrated_rms(freq, density, start, stop):
     return float(np.sqrt(np.trapezoid(power, grid)))
 
 
+def spot_density(freq, density, at):
+    """Density at one frequency, interpolated on log scales."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not (freq[0] <= at <= freq[-1]):
+        raise MeasurementError(f"{at:.4g} Hz is outside the density's {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    if np.any(density <= 0):
+        raise MeasurementError("noise density is not positive")
+    return float(10 ** np.interp(np.log10(at), np.log10(freq), np.log10(density)))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--start", type=float, default=1e4, help="band start, Hz")

@@ -19,6 +19,18 @@ def rejection_db(freq, vout, vin, at):
     return float(np.interp(np.log10(at), np.log10(freq), ratio_db))
 
 
+def read_transfer(path):
+    """Frequencies, v(vout) and v(vin) from the psrr.dat table of a run."""
+    table = read_table(path, ["frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)"])
+    return table["frequency"], complex_column(table, "v(vout)"), complex_column(table, "v(vin)")
+
+
+def read_rejection(path, frequencies):
+    """Rejection in dB at each frequency."""
+    freq, vout, vin = read_transfer(path)
+    return {at: rejection_db(freq, vout, vin, at) for at in frequencies}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--at", type=float, default=1e5, help="frequency, Hz")
@@ -26,10 +38,7 @@ def main():
     args = parser.parse_args()
     folder = args.dir or run_dir()
     check_regulating(os.path.join(folder, "op.txt"))
-    table = read_table(os.path.join(folder, "psrr.dat"),
-                       ["frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)"])
-    value = rejection_db(table["frequency"], complex_column(table, "v(vout)"),
-                         complex_column(table, "v(vin)"), args.at)
+    value = read_rejection(os.path.join(folder, "psrr.dat"), [args.at])[args.at]
     emit("psrr_db", value)
 
 

@@ -3,7 +3,9 @@
 The load rises at t_up and falls at t_down. Each deviation is taken from the
 settled level just before its edge: the undershoot is that level less the
 lowest vout between the rising and the falling edge, and the overshoot is the
-highest vout after the falling edge less the level before it.
+highest vout after the falling edge less the level before it. A level before
+an edge outside 1.0 V +- 15 mV is refused, because a latched regulator shows
+no step at all.
 """
 
 import argparse
@@ -14,6 +16,8 @@ import numpy as np
 from .data import MeasurementError, emit, main_guard, read_table, require_complete, run_dir, window_mean
 
 SETTLED_WINDOW = 2e-6
+NOMINAL = 1.0
+BAND = 0.015
 
 
 def deviations(time, vout, t_up, t_down, stop, settled=SETTLED_WINDOW):
@@ -24,6 +28,9 @@ def deviations(time, vout, t_up, t_down, stop, settled=SETTLED_WINDOW):
     require_complete(time, stop, "step data")
     before_up = window_mean(time, vout, t_up - settled, t_up)
     before_down = window_mean(time, vout, t_down - settled, t_down)
+    for level in (before_up, before_down):
+        if abs(level - NOMINAL) > BAND:
+            raise MeasurementError(f"settled vout of {level:.4f} V before an edge is outside {NOMINAL} V +- {BAND} V")
     loaded = (time >= t_up) & (time <= t_down)
     unloaded = time >= t_down
     if loaded.sum() < 3 or unloaded.sum() < 3:

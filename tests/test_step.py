@@ -41,6 +41,13 @@ def test_swapped_edges_are_refused():
         deviations(time, vout, DOWN, UP, STOP)
 
 
+@pytest.mark.parametrize("offset", [0.8, -0.02])
+def test_level_outside_the_band_is_refused(offset):
+    time, vout = wave()
+    with pytest.raises(MeasurementError):
+        deviations(time, vout + offset, UP, DOWN, STOP)
+
+
 def test_truncated_run_is_refused():
     time, vout = wave()
     keep = time < 50e-6

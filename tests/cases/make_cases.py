@@ -36,6 +36,32 @@ def two_pole_loop(freq):
     return vx, vy, iprobe
 
 
+BURST_STOP = 140e-6
+
+
+def burst_wave():
+    """Six load edges and a vout with a known deviation after each, sampled every 50 ns.
+
+    The undershoots are 40, 10 and 60 mV and the overshoots 30, 12 and 45 mV.
+    The partial rising edge at 60 us rings up to 1.02 V, which is no overshoot,
+    and vout has only fallen back to 1.01 V when the load rises again at 100 us.
+    """
+    light, heavy = 1e-4, 1e-2
+    levels = [(20e-6, light, heavy), (40e-6, heavy, light), (60e-6, light, 5e-3), (80e-6, 5e-3, light),
+              (100e-6, light, heavy), (120e-6, heavy, light)]
+    points = [(0.0, light)]
+    for start, before, after in levels:
+        points += [(start, before), (start + 1e-6, after)]
+    points.append((BURST_STOP, light))
+    shape = [(0, 1.0), (20e-6, 1.0), (21.5e-6, 0.96), (30e-6, 1.0), (40e-6, 1.0), (41.5e-6, 1.03),
+             (50e-6, 1.0), (60e-6, 1.0), (61.5e-6, 0.99), (65e-6, 1.02), (70e-6, 1.0), (80e-6, 1.0),
+             (81.5e-6, 1.012), (88e-6, 1.01), (100e-6, 1.01), (101.5e-6, 0.95), (110e-6, 1.0),
+             (120e-6, 1.0), (121.5e-6, 1.045), (130e-6, 1.0), (BURST_STOP, 1.0)]
+    time = np.linspace(0, BURST_STOP, 2801)
+    vout = np.interp(time, [t for t, _ in shape], [v for _, v in shape])
+    return points, time, vout
+
+
 def main():
     # a supply ramp whose run stopped at 30 us of its 40 us
     time, vout = startup_wave(40e-6)
@@ -56,6 +82,27 @@ def main():
         lines = handle.readlines()
     lines[40] = lines[40].replace("e", "x", 1)
     with open(os.path.join(HERE, "loop_v_garbled.dat"), "w") as handle:
+        handle.writelines(lines)
+
+    # supply transfer of 60 dB rejection with a zero at 100 kHz, on a grid that holds 10 kHz, 100 kHz and 1 MHz
+    freq = np.logspace(3, 8, 101)
+    vout = 1e-3 * (1 + 1j * freq / 1e5)
+    write_table("psrr_first_order.dat", ["frequency", "v(vout)", "v(vout)", "v(vin)", "v(vin)"],
+                zip(freq, vout.real, vout.imag, np.ones_like(freq), np.zeros_like(freq)))
+
+    # load burst with known dips and bumps, its deck, and the table whole, stopped early and garbled
+    points, time, vout = burst_wave()
+    with open(os.path.join(HERE, "burst.sp"), "w") as handle:
+        load = " ".join(f"{t:.9g} {i:.9g}" for t, i in points)
+        handle.write(f"burst test case\niload vout 0 pwl({load})\n"
+                     f".control\ntran 10n {BURST_STOP:g}\nwrdata burst.dat v(vout)\n.endc\n.end\n")
+    write_table("burst_whole.dat", ["time", "v(vout)"], zip(time, vout))
+    keep = time <= 110e-6
+    write_table("burst_truncated.dat", ["time", "v(vout)"], zip(time[keep], vout[keep]))
+    with open(os.path.join(HERE, "burst_whole.dat")) as handle:
+        lines = handle.readlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    with open(os.path.join(HERE, "burst_garbled.dat"), "w") as handle:
         handle.writelines(lines)
 
     # operating points: regulating, and the zero-current bias state

@@ -29,6 +29,7 @@ ldo_ea is drawn in Magic and extracted, and the other four blocks are simulated 
 | Systematic input offset | 0.1 / 10 mA | schematic | 0.145 / -0.152 mV | 0.114 / -0.062 mV | 0.297 / -0.290 mV | ±1 mV |
 | Undershoot, 0.1 to 10 mA in 1 us | | extracted | 38.4 mV | 31.1 mV | 47.0 mV | 100 mV |
 | Overshoot, 10 to 0.1 mA in 1 us | | extracted | 53.3 mV | 47.2 mV | 58.9 mV | 100 mV |
+| Verilog-A model's undershoot against the transistors | | model against extracted | -7.65 % | -4.77 % | -5.80 % | ±20 % |
 | Phase margin | 0.1 / 10 mA | extracted | 90.6 / 99.6 deg | 96.7 / 102.0 deg | 83.3 / 97.2 deg | 45 deg |
 | PSRR at 100 kHz | 10 mA | extracted | 45.4 dB | 44.0 dB | 46.8 dB | 22 dB |
 | Start-up, within 2 % from t = 0 | 0.1 / 10 mA | extracted | 8.28 / 8.12 us | 9.08 / 9.07 us | 7.29 / 7.28 us | 20 us |
@@ -39,7 +40,7 @@ ldo_ea is drawn in Magic and extracted, and the other four blocks are simulated 
 
 The drawn area is the figure ldo_ea.area_um2 of `signoff run signoff/ldo_ea.toml`, which ends in SIGNOFF PASS with DRC (KLayout and Magic), LVS and extraction clean and the output error met on the extracted core at the three corners. Extraction is capacitance only, so the figures on the extracted core hold no wire resistance. `doc/design_notes.md` gives a hand estimate of each strap's resistance and the offset it could cause.
 
-The noise stretch row is missed at ff_hot and 0.1 mA. The figure is a `.noise` estimate with the reference path noiseless. The Verilog-A model's undershoot against the transistors has no figure yet, because the model is not built. Both stand in `signoff/pending`, with the model's planted fault and the datasheet. Results at the corner crossings are in `doc/crossings.md`.
+The noise stretch row is missed at ff_hot and 0.1 mA. The figure is a `.noise` estimate with the reference path noiseless, and the miss stands in `signoff/pending`. The model's row compares the undershoot of `model/ldo.va`, fitted at each corner to the blocks with ldo_ea extracted, with the transistors' on the same load step. The full electrical tables, with minimum, typical and maximum over the corners, the model's agreement, long load bursts and the main curves, are in `doc/datasheet.md`. Results at the corner crossings are in `doc/crossings.md`.
 
 ## Ports
 
@@ -73,6 +74,8 @@ The second-stage sink M6 is widened by 0.2 % from the published zero-offset rule
 | SKY130 (sky130A under `$PDK_ROOT`) | device models |
 | `signoff` | the project's sign-off command, installed on the machine and tested there (`signoff help`) |
 | Python 3 with numpy, scipy and pytest | measurements in `revrail/` and their tests |
+| OpenVAF | compiles the Verilog-A model `model/ldo.va` for ngspice |
+| matplotlib | the datasheet's plots, installed by `make datasheet` in a venv of its own under `build/` |
 | GNU make | the build and the test command |
 | Magic (with the kit's `sky130A.magicrc`) | builds the ldo_ea layout from `layout/ldo_ea.tcl` |
 | KLayout Python module (`$PYTHON_EXE`) | draws `doc/ldo_ea_layout.png` |
@@ -84,11 +87,14 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Command | What it does |
 |---|---|
 | `make` | simulates every testbench at tt and prints the typical results table |
-| `make check` | the test command: pytest, then the layout build, then `signoff run` on every configuration in `signoff/` (`ldo.toml` and `ldo_ea.toml`), then the pending list |
+| `make check` | the test command: pytest, then the layout and model builds, then `signoff run` on every configuration in `signoff/` (`ldo.toml` and `ldo_ea.toml`), then the pending list |
 | `bash .ci/run` | installs what the checks use and runs `make check`, printing its wall time |
+| `make model` | compiles `model/ldo.va` with OpenVAF into `build/model/ldo.osdi`, which the model bench loads |
 | `make layout` | builds `build/layout/ldo_ea.gds` from `layout/ldo_ea.tcl` |
 | `make layout-png` | redraws `doc/ldo_ea_layout.png` from that GDS |
 | `benches/blocks/run BENCH CORNER` | runs a block testbench of `benches/blocks/` at tt, ss_cold, ff_hot or one of the crossings that `benches/blocks/corners/make_corners.sh` writes |
+| `make datasheet` | runs the six whole-regulator testbenches at the three corners, three runs at a time, and writes `doc/datasheet.md` from its template with the tables and plots in `doc/datasheet/`. It is not part of `make check`. |
+| `make bursts` | fits the Verilog-A model afresh to the blocks at the three corners with the model bench, runs the model alone through a 5 ms seeded burst of random load steps at each, three corners at a time, and writes `doc/datasheet/bursts.csv` and `doc/datasheet/bursts.png` for the datasheet. It is not part of `make check`, and it ends non-zero when a corner fails, after writing the table. |
 | `make crossings` | runs every block testbench at each corner crossing and the whole-regulator loop and start-up testbenches at the two supply crossings, three runs at a time, then writes `doc/crossings.md`, and ends non-zero when a run gives no result |
 
 While designing, one bench at one corner is run with `signoff sim signoff/ldo.toml BENCH --corner tt`.
@@ -106,6 +112,8 @@ The testbenches in `benches/` are plain ngspice decks, named as the figures' pre
 | startup | supply ramp from 0 V at t = 0 to vdd at 10 us, every node at 0 V, 50 us | settle_us, ibias_ua, vpeak_v, vdip_v |
 | noise | .noise at vout, reference resistor noiseless | vn_uvrms from 10 kHz to 10 MHz |
 
+The bench model is a command bench, `python3 -m revrail.model_bench`, rather than a deck. At each corner it fits the Verilog-A model `model/ldo.va` to fresh runs of the five blocks, then runs the model and the transistor-level regulator on the load step of `benches/step.sp` and the supply AC run of `benches/psrr.sp`. It prints undershoot_err_pct, the model's undershoot against the transistors' in percent, with model_ and transistor_undershoot_mv, overshoot_mv and psrr_100k_db beside it, and leaves the fitted parameters in `model_parameters.json` in its run folder. The model's laws and the block runs behind each parameter are given in `doc/design_notes.md`.
+
 Phase margin, undershoot, overshoot, settling time, supply rejection and integrated noise are computed by the post scripts in `revrail/`. Each refuses a run that ended before its stop time, a missing or garbled table, and an AC run whose operating point is outside 1.0 V ± 15 mV or whose bias current is under 1 uA. Their tests are in `tests/`, on signals with known answers, with the project's test inputs in `tests/cases/`.
 
 ## Planted faults
@@ -115,13 +123,15 @@ Each planted fault is a patch in `tests/faults/` that signoff's faults check app
 | Patch | Slip | Configuration | Must fail |
 |---|---|---|---|
 | `cc_to_vss.patch` | Cc from n1 to vss instead of to Rz in ldo_comp | `signoff/ldo.toml` | phase_margin |
+| `bias_resistor_wide.patch` | the bias resistor of ldo_bias drawn 2.85 um wide for 1.41 um, which about doubles every bias current and moves the model's fitted currents with it | `signoff/ldo.toml` | iq |
 | `pair_gate_swap.patch` | the even fingers of the input pair gated from the other input in `layout/ldo_ea.tcl`, rebuilt with `make layout` | `signoff/ldo_ea.toml` | lvs |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| `doc/design_notes.md` | the offset correction and each design failure met, with its cause and fix |
+| `doc/design_notes.md` | the offset correction, the Verilog-A model and each design failure met, with its cause and fix |
 | `doc/design_review.rst` | the findings of the design review and the run that covers each |
 | `doc/ldo_ea_layout.png` | picture of the ldo_ea layout, generated by `make layout-png` |
+| `doc/datasheet.md` | the datasheet, generated by `make datasheet` from `doc/datasheet.template.md`, with its figures in `doc/datasheet/electrical.csv`, its runs in `doc/datasheet/runs.csv`, the model's load bursts from `make bursts` in `doc/datasheet/bursts.csv` and its plots |
 | `doc/crossings.md` | results at the corner crossings (supply against temperature, passives against devices), generated by `make crossings` |

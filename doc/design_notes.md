@@ -39,13 +39,13 @@ At tt and 0.1 mA the first circuit's mirror M3/M4 gave 81 % of the output noise 
 | ldo_bias | | 0.1 % | 6.4 | 3.2 % |
 | total | 80.8 | | 35.7 | |
 
-The mirror with its resistors now gives 21.8 % of the power at 100 kHz and the pair 32 %. The operating point, from an `op` run of the whole regulator at 0.1 mA, is given below. gm3 is the degenerated value gm3 / (1 + (gm3 + gmb3) R).
+The mirror with its resistors now gives 21.8 % of the power at 100 kHz and the pair 32 %. The operating point, from an `op` run of the whole regulator on the schematic at 0.1 mA, is given below. The gm/Id of M3 is that of the device alone, which places it in moderate inversion, and gm3 is the degenerated value gm3 / (1 + (gm3 + gmb3) R).
 
-| Corner | gm1 a side | gm3 degenerated | gm3 / gm1 | Drop on R | Vsd1 |
-|---|---|---|---|---|---|
-| tt | 146.7 uS | 42.1 uS | 0.287 | 114 mV | 0.453 V |
-| ss_cold | 131.0 uS | 39.4 uS | 0.301 | 88 mV | 0.671 V |
-| ff_hot | 176.8 uS | 45.3 uS | 0.256 | 149 mV | 0.180 V |
+| Corner | gm1 a side | gm/Id of M3 | gm3 degenerated | gm3 / gm1 | Drop on R | Vsd1 |
+|---|---|---|---|---|---|---|
+| tt | 146.7 uS | 10.1 /V | 42.1 uS | 0.287 | 114 mV | 0.453 V |
+| ss_cold | 131.0 uS | 14.1 /V | 39.4 uS | 0.301 | 88 mV | 0.671 V |
+| ff_hot | 176.8 uS | 7.2 /V | 45.3 uS | 0.256 | 149 mV | 0.180 V |
 
 The drop on the resistors is the bias current times a res_high_po ratio, so it is PTAT and does not follow the resistor corner. The low-threshold devices give back about the gate voltage that the drop takes, which keeps Vsd1 above the 0.15 V budget at ff_hot. The mirror's threshold mismatch now reaches the input through a gm ratio of 0.29, and the mismatch sigma of vos_mv at tt fell from 1.42 to 1.09 mV (30 samples, `signoff sim signoff/ldo.toml dc`).
 
@@ -122,3 +122,70 @@ Extraction is capacitance only, so no wire resistance reaches a simulated figure
 - **P-diffusion far from an n-tap (LU.3, Magic).** The source rows are 36 um long, and with taps at the row ends only their middle fingers were more than 15 um from a tap. An n-tap strip under each row keeps every finger within 11 um.
 - **Generator placement in batch mode.** Without a box the first generated device went into the wrong cell and kept its generated name. The script sets the box before every device.
 - **Failed script, passing status.** Magic ends a batch run with status 0 after an error in its script, and writes no GDS. `make layout` therefore checks that the GDS exists.
+
+## Model
+
+`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator, with the ports of ldo (vin, vss, vref, vout, sns), compiled by `make model` with OpenVAF. The command bench `model` of `signoff/ldo.toml` (`python3 -m revrail.model_bench`) fits its parameters at each corner to fresh runs of the blocks, made through the corner's header and the netlist that signoff writes, so ldo_ea is the extracted core. Only nets and source currents are probed inside ldo_ea. The bench then runs the model and the transistor-level regulator on the load step of `benches/step.sp` and the supply AC run of `benches/psrr.sp`, and measures both with `revrail/step.py` and `revrail/psrr.py`.
+
+| Part | Law in the model | Parameters | Block run |
+|---|---|---|---|
+| Divider | two resistors from sns to fb and from fb to vss | divider_ratio, divider_resistance | ldo_div, operating point |
+| Input pair | differential current tail_current tanh(gm_pair (v(fb) - v(vref) - input_offset) / tail_current), split between the two sides, with c_fb at fb | tail_current, gm_pair, input_offset, c_fb | ldo_ea with ldo_bias: supply current of the core with M6 off, a differential sweep with n1 held at the balance, AC from inm |
+| Mirror | the fb side's current reaches n1 through a pole of mirror_gm and c_mir | mirror_gm, c_mir | the same sweep (slope against v(mir)) and the AC from inm |
+| n1 | r_n1 to the balance voltage n1_bias, c_n1 to vss | n1_bias, r_n1, c_n1 | ldo_ea with n1 swept and driven |
+| Second stage | M7 sources m7_current with its drain conductance, M6 sinks m7_current + gm_m6 (v(n1) - n1_bias) with its own conductance, floored smoothly at zero, so that only M7 lifts vg | m7_current, m7_conductance, m7_vsd, gm_m6, m6_conductance, vg_bias, c_vg, m6_cgd | ldo_ea with vg held at the mid-load gate voltage and n1 swept, and with M6 off |
+| Compensation | Rz in series with Cc from n1 to vg | rz, cc | ldo_comp, current into vg at 1 MHz |
+| Pass device | EKV law below, with gate charges | pass_vt0, pass_n, pass_beta, pass_gamma, pass_dibl, pass_theta, pass_lambda, pass_cgs_weak, pass_cgs_strong, pass_cgd_weak, pass_cgd_strong, pass_cgb | ldo_pass, gate swept at sources of 0.95, 1.0 and 1.05 V and at drains of vdd and vdd ± 0.15 V, with the fit kept to 0.05 to 15 mA, and AC at seven gate voltages from 0.05 to 15 mA |
+| Supply | currents into vg and n1 set by vin alone | supply_bias, m7_supply_conductance, m7_supply_capacitance, n1_supply_conductance, n1_supply_capacitance | ldo_ea with ldo_bias, AC on vin at 100 kHz |
+
+The pass device is written from its source, because the body effect of the bulk-referenced EKV form is tied to n - 1 (about 0.17), while the sweeps at three source voltages give a threshold slope near 0.09 once DIBL is taken out.
+
+```
+vt = pass_vt0 + pass_gamma (sqrt(phi + vsb) - sqrt(phi)) - pass_dibl vds        phi = 0.8 V
+qf = ln(1 + exp((vgs - vt) / (2 n ut)))
+qr = ln(1 + exp((vgs - vt - n vds) / (2 n ut)))
+i  = 2 n beta ut^2 (qf^2 - qr^2) (1 + lambda vds) / (1 + theta 2 n ut qf)
+q  = c_weak v + (c_strong - c_weak) 2 n ut qf                                   for Cgs and Cgd
+```
+
+The fit weighs each point by its gate voltage, so weak and strong inversion count alike, and it is refused when the law misses any gate sweep by more than 5 mV between 0.1 and 10 mA. The wire estimates cw_fb, cw_n1 and cw_vg of `ip/ldo.sp` are added to the node capacitances, and cw_vbp is placed in the amplifier's runs. The supply currents are taken at 100 kHz, because the vin-to-vg admittance of the core moves through the vbp filter from 5.1 uS and 2.5 pF at 1 kHz to 8.6 to 9.5 uS and 0.15 pF above 2 MHz (tt). Written as a capacitor from vin to vg, the 2.3 pF at 100 kHz would have loaded vg in the step, where the core shows 0.27 pF at 1 MHz.
+
+The bench leaves the parameters in `model_parameters.json` in its run folder. `revrail.model_run.run_load` runs the model alone with any piecewise-linear load, which long load bursts use, with parameters from `revrail.model_blocks.characterise` (fresh block runs) or from `revrail.model_run.load_parameters` (such a file).
+
+The agreement below is from `signoff run signoff/ldo.toml`, whose model bench ran with ldo_ea extracted. pass_vgs_error_mv is the worst gate-voltage miss of the fitted law over the sweeps.
+
+| Corner | Undershoot, model / transistors | undershoot_err_pct | Overshoot, model / transistors | PSRR at 100 kHz, model / transistors | pass_vgs_error_mv |
+|---|---|---|---|---|---|
+| tt | 35.44 / 38.38 mV | -7.65 % | 52.75 / 53.29 mV | 45.22 / 45.36 dB | 1.91 |
+| ss_cold | 29.61 / 31.10 mV | -4.77 % | 46.47 / 47.20 mV | 43.95 / 44.02 dB | 2.23 |
+| ff_hot | 44.24 / 46.97 mV | -5.80 % | 59.81 / 58.86 mV | 46.34 / 46.79 dB | 1.88 |
+
+The model's undershoot is 5 to 8 % under the transistors' at every corner. At tt the two waveforms part in the first 35 ns of the rising edge, where vout falls up to 2.9 mV further on the transistors, and from 60 ns after the edge to the falling edge they agree within 0.9 mV. The cause was not traced further. The main fitted values are given below.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tail_current | 19.74 uA | 13.85 uA | 28.63 uA |
+| gm_pair | 130.6 uS | 121.1 uS | 140.2 uS |
+| mirror pole (mirror_gm / 2 pi c_mir) | 33.0 MHz | 29.5 MHz | 39.4 MHz |
+| r_n1 | 102 kOhm | 156 kOhm | 58 kOhm |
+| m7_current | 39.68 uA | 28.07 uA | 57.31 uA |
+| gm_m6 | 168.2 uS | 157.9 uS | 180.9 uS |
+| cc, rz | 4.48 pF, 13.4 kOhm | 5.02 pF, 14.7 kOhm | 3.98 pF, 12.1 kOhm |
+| pass_vt0, pass_n | -0.088 V, 1.171 | 0.000 V, 1.123 | -0.199 V, 1.191 |
+| pass_beta, pass_theta | 1.094 A/V2, 8.01 /V | 1.010 A/V2, 6.66 /V | 0.997 A/V2, 7.96 /V |
+| pass_gamma, pass_dibl, pass_lambda | 0.230, 0.046, 0.498 /V | 0.256, 0.045, 0.521 /V | 0.193, 0.047, 0.456 /V |
+| pass_cgs weak to strong | 0.281 to 0.434 pF | 0.286 to 0.432 pF | 0.271 to 0.434 pF |
+| pass_cgd weak to strong | 0.233 to 0.343 pF | 0.233 to 0.341 pF | 0.231 to 0.343 pF |
+
+### Failures met
+
+- **Log-current residuals.** The first EKV fit took its residuals in the logarithm of the current and had no mobility term. Weak inversion outweighed the rest, so n came out at 1.01 and the gate voltage missed by 13 to 20 mV at 15 mA (tt). The residuals are now the current error over the sweep's own transconductance, a gate voltage, and theta divides the current by 1 + theta times the overdrive.
+- **DIBL alone.** With drain sweeps at vdd ± 0.15 V added, a threshold shift alone missed by 5.0 mV, at the ends of the range and with opposite signs at the two drains, because the drain moves the current more in strong inversion than a threshold shift can. Channel-length modulation (pass_lambda) brought the miss to 1.9 mV at tt.
+- **Voltage-dependent capacitance.** Gate capacitances written as C(v) times ddt(v) made OpenVAF add an implicit equation, and the first transient stopped at 15 fs with "Timestep too small" on that equation. The gate terms are now charges under ddt, whose channel part follows 2 n ut qf, so the capacitance moves as 1 - exp(-qf) between its weak and strong ends.
+- **Pair sweep on one input.** Sweeping inm alone, the fb side saturated at 12.3 uA against 28.2 uA on the other side at ff_hot, because a low inm takes the tail below the mirror's gate and M1 leaves saturation. A differential sweep about 0.6 V still stopped at 23 uA, so the tanh fit was refused. The tail current is now the core's supply current less M7's with M6 off, and gm_pair is fitted within 0.1 V of the balance, where the loop works.
+- **Free n1.** The balance was first found by sweeping inm with n1 free. 1100 of the 2001 points needed dynamic gmin stepping and the run took 2 min 44 s at tt, and a ±0.4 V pair sweep stalled for over 2 min at ss_cold. n1_bias is now found with n1 held (M6 against M7 at vg) and the offset with n1 held at n1_bias, over ±0.15 V, and the block runs take about 8 s a corner.
+- **Mirror pole from two inputs.** The ratio of the n1 currents from inp and from inm gave a pole near 1 GHz, because the lag that both inputs share cancels in it. The current from inm alone follows gm / (1 + j f / fp) with fp = 33 MHz from 1 kHz to 10 MHz at tt, and fp is taken from it at 1 MHz.
+- **Wire estimate on vbp.** Left out of the amplifier's runs, the 30 fF of cw_vbp moved m7_supply_capacitance from 2.31 to 1.91 pF at tt and the model's rejection at 100 kHz by 0.04 dB, because vbp's capacitance to vss sets how far vbp lags vin. The runs now take it from `ip/ldo.sp`.
+- **make model.** The target first reported nothing to do, because `model/` is a folder of that name. It is now phony and builds `build/model/ldo.osdi` from `model/ldo.va`.
+- **Second operating point.** With the bias resistor fault applied, the model's supply AC run at tt found an operating point with vout at 751 V, because M7's current in the model has no compliance and the loop can settle with vg far above its regulating value. A compliance on M7 (tanh of its source-drain voltage over four thermal voltages) removed that point but gave the step run another, latched at vout = 1.7985 V, which the step measurement then read as a small undershoot. The compliance was taken out again. The model's judged runs start from `.nodeset v(vout)=1.0`, as the transistor benches do, and `revrail/step.py` now refuses a level before an edge that lies outside 1.0 V ± 15 mV, for the transistors and the model alike.
+- **Stale model.** An edit of `model/ldo.va` after the build made the bench refuse the older `ldo.osdi`, but only after its block runs. The bench now checks the build before its first run.

@@ -9,6 +9,15 @@ The measurement tests read these inputs. All of them are the project's own.
 | startup_whole.dat | make_cases.py | a supply-ramp waveform with an overshoot and a dip, settling at 12.333 us |
 | startup_truncated.dat | make_cases.py | the same waveform, stopped at 30 us of its 40 us |
 | op_regulating.txt, op_dead_bias.txt | make_cases.py | operating points inside the regulating band and in the zero-current bias state |
+| psrr_first_order.dat | make_cases.py | a supply transfer of 60 dB rejection with a zero at 100 kHz, sampled at 10 kHz, 100 kHz and 1 MHz among other points |
+| burst.sp | make_cases.py | a load-burst deck with six edges at 20 to 120 us (two full rises, two full falls and a partial rise and fall) and a stop time of 140 us |
+| burst_whole.dat | make_cases.py | vout on that burst, with undershoots of 40, 10 and 60 mV and overshoots of 30, 12 and 45 mV, ringing up to 1.02 V after the partial rise, and the third rise starting from 1.01 V before vout has settled |
+| burst_truncated.dat | make_cases.py | the same waveform, stopped at 110 us of its 140 us |
+| burst_garbled.dat | make_cases.py | burst_whole.dat with one unparsable number |
+| datasheet_values.csv | hand-written | a values table of the dc rows at the three corners, with tt neither least nor greatest and the order of the other two corners reversed between the loads |
+| datasheet_values_garbled.csv | hand-written | the same table with one unparsable value |
+| datasheet_line_values.csv | hand-written | a values table of the dc rows at tt with vin at 1.7 and 1.95 V |
+| model_parameters_tt.json | the model bench of `signoff run signoff/ldo.toml` at tt | the fitted parameters of `model/ldo.va` at tt, with which the model's step and rejection are known |
 | loop_dead_bias.sp | hand-written | the loop testbench with vbp tied to vin, which the loop measurement must refuse |
 | loop_live_bias.sp | hand-written | its twin with the bias connected, which the loop measurement must accept |
 | crossings/blocks/tt_passives_low/*.log | a run of `make crossings` | the logs of every block testbench at one crossing, each ending in its exit status |

@@ -1,0 +1,174 @@
+# rev-rail datasheet
+
+rev-rail is a capacitor-less low-dropout regulator that delivers 1.0 V to the clock-recovery PLL of an optical-link transceiver. It is designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. It is designed to hold its output within ±15 mV of 1.0 V untrimmed, over process, supply, temperature and mismatch.
+
+A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is the supply. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
+
+```
+ vin ───┬───────────────┬─────────────────────────────────┐
+        │               │                                 │ drain
+    ldo_bias ── vbp ──► ldo_ea ──────────── vg ─────────► ldo_pass ── vout ──┬── load, 0.1 to 10 mA, 50 pF
+                        ▲   ▲    │             │                             │
+      vref (inp) ───────┘   │    n1 ── ldo_comp (Rz, Cc)                     sns, tied to vout at the load
+                            │                                                │
+                            └──── fb (inm) ◄──── ldo_div (2 over 3) ◄────────┘
+```
+
+## Pins
+
+| Pin | Direction | Range |
+|---|---|---|
+| vin | supply | 1.7 to 1.95 V, also the drain of the pass device |
+| vss | ground | 0 V, substrate |
+| vref | input | 0.6 V |
+| vout | output | 1.0 V, 0.1 to 10 mA, 50 pF |
+| sns | input | Kelvin sense of vout for the divider |
+
+## Operating conditions
+
+The regulator is specified at the three corners below, at loads of 0.1 and 10 mA. In every testbench vref is fed from 0.6 V through 10 kOhm, vin is fed through 0.5 Ohm, and vout carries 50 pF.
+
+{{table:corners}}
+
+## Electrical characteristics
+
+Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea is simulated from its extracted layout and the other four blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
+
+### DC
+
+The output error is taken over 30 fixed-seed mismatch samples at each corner. Its mean and sigma come from the two bounds, mean minus and plus three sigma, that signoff gives for the row. Load regulation is vout at 10 mA less vout at 0.1 mA. Line regulation is the change of vout from vin = 1.7 V to 1.95 V, divided by 0.25 V, at each corner's devices and temperature. signoff gives vout to 1 uV, so the line regulation is known to about 0.01 mV/V.
+
+{{table:electrical:dc}}
+
+### Loop
+
+The loop is broken between vout and sns and measured by Tian's method. The gain margin is taken where the phase first falls through -180 degrees above the unity-gain frequency.
+
+{{table:electrical:loop}}
+
+### Supply rejection
+
+PSRR is the ratio of v(vin) to v(vout) in an AC run on the supply.
+
+{{table:electrical:psrr}}
+
+### Noise
+
+Noise is a `.noise` estimate at vout with the reference path noiseless.
+
+{{table:electrical:noise}}
+
+### Transients
+
+The load current steps from 0.1 to 10 mA at 20 us and back at 40 us, with 1 us edges. Each deviation is taken from the settled level before its edge. In the start-up run the supply ramps from 0 V to vdd in 10 us with every node at 0 V, and the start-up time is the last moment at which vout lies outside 2 % of its final value.
+
+{{table:electrical:transient}}
+
+### Layout
+
+ldo_ea is drawn in Magic by `layout/ldo_ea.tcl`. Its area is the figure ldo_ea.area_um2 of the LVS check in the run ldo_ea.
+
+{{table:electrical:layout}}
+
+## Typical curves
+
+{{figure:step}}
+
+{{figure:startup}}
+
+{{figure:loop}}
+
+{{figure:psrr}}
+
+{{figure:noise}}
+
+![ldo_ea layout](ldo_ea_layout.png)
+
+The drawn ldo_ea, from `make layout-png`. The mirror and sink row is on the left with its source resistors below it, the metal3 trunks run up the middle, and the two n-wells are on the right.
+
+## Changes from the published two-stage circuit
+
+The error amplifier is the two-stage Miller amplifier of the reference lecture (Differential Amplifiers, section "2 Stage CMOS Opamp"), with a PMOS input pair M1/M2, an NMOS mirror load M3/M4 and a PMOS tail M5, and a second stage of an NMOS sink M6 against a PMOS source M7. The changes below were made to meet the rows at the corners. `doc/design_notes.md` gives the runs behind each of them. The operating points quoted here are from the dc runs of this datasheet (ldo_ea extracted, no mismatch).
+
+{{table:electrical:internal}}
+
+### Width of M6
+
+The published zero-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp"), (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, asks for four M6 units equal to M4, because M7 has 32 PMOS units over the 16 of M5. The rule assumes square-law devices with infinite output resistance, while in rev-rail M6 and M7 drain at vg and M4 drains at one gate-source voltage. Each M6 unit is therefore 8.265 um wide, 0.2 % over the rule's 8.25 um, with every length and source resistor unchanged. The width was found by bisection in the ldo_ea_m6 block testbench at tt, at the vg of 1.0366 V that lies midway between the two loads. The systematic offset is {{value:vos_100u:typ}} at 0.1 mA and {{value:vos_10m:typ}} at 10 mA at tt. The spread between the loads is the change of vg divided by the amplifier's DC gain, so no width can remove it.
+
+### Mirror load
+
+The mirror is one 8.25/3.6 um nfet_01v8_lvt a side, each over its own 11.6 kOhm res_high_po source resistor, and every M6 unit is the same device over the same resistor. The low W/L and long length hold down the mirror's transconductance and mismatch. The degeneration lowers gm3 to 0.287 of gm1 at tt (42.1 against 146.7 uS a side), so the mirror gives 21.8 % of the output noise power at 100 kHz instead of 81 % in the first circuit, and the mismatch sigma of the offset fell from 1.42 to 1.09 mV. The drop on each resistor is 114 mV at tt, and the low threshold gives that gate voltage back, so M1 keeps {{value:vsd1_100u:ff_hot}} of source-drain voltage at ff_hot against a budget of 0.15 V.
+
+Each mirror device runs in moderate inversion, at a gm/Id of its own (before degeneration) of 14.1 /V at ss_cold, 10.1 /V at tt and 7.2 /V at ff_hot. These figures come from an operating-point run of the schematic at 0.1 mA that `doc/design_notes.md` records.
+
+### Input pair
+
+The input pair is four 90/0.17 um pfet_01v8 fingers a side, with the n-well tied to the common source (tail) to remove the body effect. A long PMOS would need 1.08 V of gate-source voltage at ss_cold and 2.5 uA, which on a 0.6 V input would leave M5 no headroom. The short device has a lower threshold, and 0.17 um instead of 0.15 um doubles the first-stage gain at the same gate area. M5 keeps {{value:vsd5_100u:ss_cold}} at ss_cold and 0.1 mA against a budget of 0.25 V.
+
+### Pass device
+
+ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The length lies in the middle of the kit's 0.5 to 0.6 um model bin, because the native threshold jumps by 0.10 to 0.13 V across the 0.6 um edge. The fingers are separate instances because ngspice picks the bin from the total width, and no bin holds a single device of that size. The width was set by simulation at ss_cold, the corner with the least gate headroom. There, at 10 mA, the gate sits at {{value:vg_10m:ss_cold}}, which is {{value:gate_margin_10m:ss_cold}} below the 1.45 V ceiling of the ldo_pass_dc block testbench, and M7 keeps {{value:vsd7_10m:ss_cold}} between vin and vg.
+
+### Start-up
+
+The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls vbp to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The 24 PMOS capacitor units (about 20 pF) from vbp to vin filter the bias noise, but they hold vbp at vin while the supply ramps, and they added about 0.8 us of start-up time at ss_cold. The start-up time is at most {{value:settle_100u:max}} at 0.1 mA and {{value:settle_10m:max}} at 10 mA over the corners, against a limit of 20 us.
+
+## Behavioural model
+
+`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator with the pins above, compiled with OpenVAF (`make model`). Each parameter is named as the circuit quantity that it stands for, and every one is fitted at each corner to fresh simulations of the blocks (ldo_ea extracted) by the command bench `model` of `signoff/ldo.toml`. `doc/design_notes.md` lists the block run behind each parameter and the fitted values.
+
+| Part | Equation |
+|---|---|
+| Divider | I(sns, fb) = V(sns, fb) / (divider_resistance (1 - divider_ratio)), I(fb, vss) = V(fb) / (divider_resistance divider_ratio) |
+| Input pair | i_diff = tail_current tanh(gm_pair (V(fb) - V(vref) - input_offset) / tail_current), so the first stage slews at the tail current |
+| Mirror and n1 | the fb side's half of the tail reaches n1 through a pole mirror_gm / c_mir, and n1 has r_n1 to n1_bias and c_n1 to vss |
+| Second stage | M7 sources m7_current + m7_conductance (V(vin, vg) - m7_vsd). M6 sinks m7_current + gm_m6 (V(n1) - n1_bias) + m6_conductance (V(vg) - vg_bias), floored smoothly at zero, so vg rises no faster than m7_current allows |
+| Compensation | rz in series with cc from n1 to vg |
+| Pass device | vt = pass_vt0 + pass_gamma (sqrt(phi + vsb) - sqrt(phi)) - pass_dibl vds, qf = ln(1 + exp((vgs - vt) / 2 n Ut)), qr the same with n vds taken off, i = 2 n beta Ut^2 (qf^2 - qr^2) (1 + lambda vds) / (1 + theta 2 n Ut qf) |
+| Gate charges | q = c_weak v + (c_strong - c_weak) 2 n Ut qf, for Cgs and Cgd, plus a fixed Cgb |
+| Supply paths | the pass device's drain, through DIBL and lambda, and currents into vg and n1 set by vin alone, fitted at 100 kHz |
+
+The EKV law matters because the follower runs in weak inversion at 0.1 mA, where a square law reads the undershoot far too low. The model and the transistors are run on the same load step and supply AC testbenches at each corner, and agree as follows.
+
+{{table:electrical:model}}
+
+The model's undershoot is 5 to 8 % under the transistors' at every corner. The two waveforms part in the first 35 ns of the rising edge and agree within 0.9 mV from 60 ns after it. The supply paths are fitted at 100 kHz alone, so the model's rejection away from that frequency is approximate.
+
+### Load bursts
+
+The Verilog-A model is run alone through a long seeded burst of random load steps at each corner, with its parameters fitted afresh to the blocks at that corner by the model bench (`signoff sim signoff/ldo.toml model`). The load starts at 0.1 mA and first changes at 20 us. Each new level is 0.1 or 10 mA, either equally likely, with a probability of one half, and is otherwise drawn uniformly from 0.1 to 10 mA. A level equal to the present one is drawn again. Every change takes 1 us, and the dwell after it is drawn log-uniformly from 0.1 to 40 us. The model's loop settles within about 0.4 us, so the short dwells are needed to catch it unsettled. The burst lasts 5 ms, and each corner has a fixed seed for numpy's default_rng. The testbench is the one that the model bench uses for the load step, run with Gear integration at a 2 ns step, because trapezoidal integration rang from one time step to the next late in the burst.
+
+The undershoot of a rising edge is vout at the start of the edge less the lowest vout before the next edge starts. The overshoot of a falling edge is the highest vout in the same span less vout at its start. The start level is taken as it stands, so an edge that comes before the loop has settled is measured from the unsettled level. Sigma is the sample standard deviation over the edges. The rows for 0.1 to 10 mA and 10 to 0.1 mA take the full-swing edges alone, which are the edges of the load step under Transients. The worst excursion is the largest deviation of vout from 1.0 V over the whole burst, with its sign. `make bursts` writes the table below to `doc/datasheet/bursts.csv`.
+
+{{table:bursts}}
+
+{{figure:bursts}}
+
+## What was run and what was not
+
+### Runs
+
+Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn area comes from the LVS check alone of `signoff/ldo_ea.toml`. Three runs go at a time, each on one core. Only the dc runs hold mismatch, and every other figure is from the nominal devices.
+
+{{table:runs}}
+
+### Corner crossings
+
+`make datasheet` runs the three sign-off corners only. The crossings, which pair slow devices with the high supply, fast devices with the low supply, and each passive corner with the other device corners, are run by `make crossings` and reported in `doc/crossings.md`. Its summary at the time of this datasheet is as follows.
+
+{{table:crossings}}
+
+### Stretch rows
+
+The stretch rows of the specification gate nothing. Their status in these runs is given below.
+
+{{table:stretch}}
+
+### Pending items
+
+The following items stood in `signoff/pending` when this datasheet was made.
+
+{{table:pending}}
+
+Wire resistance inside ldo_ea is not simulated. `doc/design_notes.md` gives a hand estimate of each strap and the offset that it could cause, which no run checks.
