@@ -324,15 +324,6 @@ def test_failed_corners_are_written_and_end_non_zero(tmp_path, monkeypatch):
     assert not (doc / "datasheet" / "bursts.png").exists()
 
 
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    if shutil.which("openvaf") is None:
-        pytest.fail("openvaf is not on PATH, so the model cannot be compiled")
-    path = str(tmp_path_factory.mktemp("model") / "ldo.osdi")
-    subprocess.run(["openvaf", model_run.MODEL_SOURCE, "-o", path], check=True, capture_output=True)
-    return path
-
-
 def test_burst_deck_runs_the_model_as_run_load_does(tmp_path, osdi):
     params = model_run.load_parameters(os.path.join(CASES, "model_parameters_tt.json"))
     points = [point for point in bursts.burst_points(1) if point[0] < 150e-6]

@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -15,16 +14,6 @@ from revrail.step import deviations
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "model_parameters_tt.json")
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    # The test compiles its own copy, so it never runs a stale build. Without OpenVAF it fails.
-    if shutil.which("openvaf") is None:
-        pytest.fail("openvaf is not on PATH, so the model cannot be compiled")
-    path = str(tmp_path_factory.mktemp("model") / "ldo.osdi")
-    subprocess.run(["openvaf", model_run.MODEL_SOURCE, "-o", path], check=True, capture_output=True)
-    return path
 
 
 def test_parameter_list_matches_the_verilog_a():
