@@ -71,7 +71,7 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - The mirror load sets the noise and much of the random offset
      - At tt and 0.1 mA, M3 and M4 gave 81 % of the output noise power at 100 kHz, with gm3 = 68 uS against gm1 = 74 uS a side.
      - high
-     - One 8.25/3.6 nfet_01v8_lvt a side over an 11.6 kOhm res_high_po source resistor, M6 alike; tail 20 uA, second stage 40 uA, Cc 4.5 pF, about 20 pF from vbp to vin. gm3/gm1 is 0.287 at tt, and the mirror gives 21.8 % of the noise power at 100 kHz. M6 is 0.2 % over the rule's width.
+     - One 8.25/3.6 nfet_01v8_lvt a side over an 11.6 kOhm res_high_po source resistor, M6 alike; tail 20 uA, second stage 40 uA, Cc 4.5 pF, about 17 pF from vbp to vin. gm3/gm1 is 0.287 at tt, and the mirror gives 21.8 % of the noise power at 100 kHz. M6 is 0.2 % over the rule's width.
      - noise bench at every corner (99.2 / 83.8 uVrms at tt); per-device noise record at 100 kHz in doc/design_notes.md, before and after; output_error row; ldo_ea_m6 block testbench for the M6 width.
    * - C2
      - ldo_comp had no ground pin

@@ -31,7 +31,7 @@ xs4 vbp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 
 * vbp filter
 * The capacitor goes to vin, so vbp follows the supply and the second stage keeps its supply rejection.
-* 24 units of 100 um2 (about 20 pF) hold the bias noise that m7 puts on vg under the loop's unity-gain frequency.
+* 24 units of 100 um2 (about 17 pF at tt, with vbp 1.0 V below vin) keep the bias noise that m7 puts on vg out of the band up to the loop's unity-gain frequency.
 xcf1 vin vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcf2 vin vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcf3 vin vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -175,7 +175,7 @@ ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The l
 
 ### Start-up
 
-The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls vbp to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The 24 PMOS capacitor units (about 20 pF) from vbp to vin filter the bias noise, but they hold vbp at vin while the supply ramps, and they added about 0.8 us of start-up time at ss_cold. The start-up time is at most 9.08 us at 0.1 mA and 9.07 us at 10 mA over the corners, against a limit of 20 us.
+The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls vbp to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The 24 PMOS capacitor units (about 17 pF) from vbp to vin filter the bias noise, but they hold vbp at vin while the supply ramps, and they added about 0.8 us of start-up time at ss_cold. The start-up time is at most 9.08 us at 0.1 mA and 9.07 us at 10 mA over the corners, against a limit of 20 us.
 
 ## Behavioural model
 

@@ -55,7 +55,7 @@ Three attempts were made at the 100 uVrms noise stretch row. The integrated figu
 |---|---|---|---|---|
 | 1 | mirror units four times wider with source resistors, tail unchanged | 270 / 225 uVrms | 328 / 269 uVrms | The 100 kHz density fell to 47 nV/rtHz, but M6 grew four times by the rule and, degenerated, moved the second pole down. The phase margin fell to 51 degrees at ff_hot and the noise peaked near 2 MHz. |
 | 2 | tail 15 uA, low-threshold mirror over 15.7 kOhm, Rz 13.7 kOhm, 12 capacitor units (about 10 pF) from vbp to vin | 125 / 104 uVrms | 146 / 120 uVrms | Before the vbp filter was added, the bias noise that M7 puts on vg gave 72 % of the density at 2 MHz and 214 uVrms at tt, because the degenerated M6 holds vg less firmly. |
-| 3 | tail 20 uA, second stage 40 uA, 11.6 kOhm resistors, Cc 4.5 pF, 24 capacitor units (about 20 pF) from vbp to vin | 96.6 / 82.3 uVrms | 111.1 / 94.2 uVrms | ss_cold gives 84.4 / 72.2 uVrms. Only ff_hot at 0.1 mA misses. With ldo_ea extracted, `signoff run signoff/ldo.toml` gives 99.2 / 83.8 at tt, 86.9 / 73.7 at ss_cold and 113.6 / 95.8 uVrms at ff_hot. |
+| 3 | tail 20 uA, second stage 40 uA, 11.6 kOhm resistors, Cc 4.5 pF, 24 capacitor units (about 17 pF) from vbp to vin | 96.6 / 82.3 uVrms | 111.1 / 94.2 uVrms | ss_cold gives 84.4 / 72.2 uVrms. Only ff_hot at 0.1 mA misses. With ldo_ea extracted, `signoff run signoff/ldo.toml` gives 99.2 / 83.8 at tt, 86.9 / 73.7 at ss_cold and 113.6 / 95.8 uVrms at ff_hot. |
 
 The third attempt is the circuit as built. Above 1 MHz, where the loop gain has fallen, the noise that reaches vout is set by the divider (28 % at 2 MHz, ff_hot), the bias (21 %), M7 (11 %) and the pair (17 %). The mirror gives under 13 % there. A smaller divider (48 kOhm now, 40 kOhm at the bottom of its budget) would take a few percent more, at the cost of quiescent current. It was not among the three attempts, and the remaining miss of 11 % at ff_hot and 0.1 mA stays in `signoff/pending`.
 
@@ -73,6 +73,7 @@ The third attempt is the circuit as built. Above 1 MHz, where the loop gain has 
 - **Pull-up gate on vss.** It leaked 0.37 to 0.40 uA at 1.95 V, close to the 0.5 uA budget. With its gate on vbn the pull-up turns itself down once the core runs, and leaks 0.19 uA at ff_hot.
 - **Kick device at w = 1, l = 1 um.** It gave start-up current peaks of 20 to 23 uA. At l = 4 um the peak halves, for about 0.4 us more start-up time.
 
+- **Filter capacitance overstated.** The vbp filter was first written down as about 20 pF, from the oxide capacitance of its 2400 um2. An AC run of one unit at 100 kHz gives 17.7 pF for 24 units at tt with vbp 1.05 V below vin, and 15.9 pF at 0.8 V, because the low-threshold PMOS is only moderately inverted there. The figures in the documents are now about 17 pF. The circuit and every run are unchanged.
 - **Start-up with the vbp filter.** The 24 low-threshold PMOS capacitor units from vbp to vin hold vbp at vin while the supply ramps, so the kick device must pull that charge down. Start-up at ss_cold and 0.1 mA rose from 8.24 to 9.07 us and at tt from 7.39 to 8.12 us, well inside the 20 us limit, so the kick device was left as it is.
 
 ## Pass device and divider
