@@ -16,7 +16,7 @@ typical: layout
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/ldo.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
 	done
-	@$(PYTHON) -m revrail.table --corners tt build/signoff/ldo.sim.*/spec/values.csv
+	@$(PYTHON) -m revrail.table --corners tt --config signoff/ldo.toml build/signoff/ldo.sim.*/spec/values.csv
 
 test:
 	$(PYTHON) -m pytest -q

@@ -4,10 +4,11 @@ import shutil
 
 import pytest
 
-from revrail import datasheet
+from revrail import datasheet, records
 from revrail.data import MeasurementError
-from revrail.datasheet import (CORNERS, DatasheetError, dc_figures, line_figures, psrr_figures, read_electrical,
-                               read_limits, read_values_csv, render, summarize, write_electrical)
+from revrail.datasheet import (dc_figures, line_figures, psrr_figures, read_electrical, read_limits, read_values_csv,
+                               render, summarize, write_electrical)
+from revrail.records import CORNERS, DatasheetError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(__file__))
@@ -174,13 +175,13 @@ def test_render_refuses_what_it_cannot_fill(tmp_path, template):
 
 def test_a_missed_limit_still_counts_as_measured():
     lines = open(os.path.join(CASES, "crossings", "loop_refused.log")).read().splitlines()[:-1]
-    assert not datasheet.measured(lines)
+    assert not records.measured(lines)
     missed = ["dc ff_hot iload=0.0001: iq_ua=123.99",
               "row iq, missed on the schematic: 123.991 uA (at most 120) at ff_hot iload=0.0001",
               "Not a sign-off. Schematic of ldo_bias, ldo_comp, ldo_pass, ldo_div; runs in build/datasheet/ff_hot/dc/spec"]
-    assert datasheet.measured(missed)
-    assert not datasheet.measured(missed[:-1])
-    assert not datasheet.measured(missed[:1] + missed[2:])
+    assert records.measured(missed)
+    assert not records.measured(missed[:-1])
+    assert not records.measured(missed[:1] + missed[2:])
 
 
 def test_view_comes_from_the_netlists(tmp_path):
