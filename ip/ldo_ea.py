@@ -5,13 +5,13 @@ import sys
 from pathlib import Path
 
 PMOS = "sky130_fd_pr__pfet_01v8"
-NMOS = "sky130_fd_pr__nfet_01v8_lvt"
+NMOS = "sky130_fd_pr__nfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po w=1.41 l=49"
 
-PAIR = (90, 0.17)
-MIRROR = (8.25, 3.6)
-SINK = (8.265, 3.6)
-SOURCE = (10, 1)
+PAIR = (90, 0.17, 1)
+MIRROR = (8.25, 1.2, 3)
+SINK = (8.21, 1.2, 3)
+SOURCE = (10, 1, 1)
 TAIL_UNITS = 16
 SECOND_STAGE_UNITS = 32
 SINK_UNITS = 4
@@ -24,10 +24,13 @@ def suffixes(count):
 
 
 def mos(name, drain, gate, source, body, model, size):
-    width, length = size
-    area = round(0.29 * width, 5)
-    perimeter = round(2 * (width + 0.29), 5)
-    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
+    finger, length, fingers = size
+    width = round(finger * fingers, 5)
+    strips = (fingers + 2) // 2
+    area = round(strips * 0.29 * finger, 5)
+    perimeter = round(strips * 2 * (finger + 0.29), 5)
+    shape = f" nf={fingers}" if fingers > 1 else ""
+    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g}{shape} "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
@@ -41,8 +44,8 @@ def netlist():
     lines.append("")
 
     lines.append("* mirror load")
-    lines.append("* The 11.6 kOhm source resistors hold gm3 near 0.3 gm1 at tt, and the low-threshold devices give back")
-    lines.append("* the gate voltage that the resistors take, so that vsd1 stays near 0.18 V at ff_hot.")
+    lines.append("* The 11.6 kOhm source resistors hold gm3 near a third of gm1. Three short fingers a side keep the")
+    lines.append("* device in moderate inversion, which gives back the gate voltage that the resistor takes from vsd1 at ff_hot.")
     lines.append(f"xr3 s3 vss vss {RESISTOR}")
     lines.append(mos("xm3", "mir", "mir", "s3", "vss", NMOS, MIRROR))
     lines.append(f"xr4 s4 vss vss {RESISTOR}")
@@ -55,6 +58,10 @@ def netlist():
     for s in suffixes(SINK_UNITS):
         lines.append(f"xr6{s} s6{s} vss vss {RESISTOR}")
         lines.append(mos(f"xm6{s}", "vg", "n1", f"s6{s}", "vss", NMOS, SINK))
+    lines.append("")
+
+    lines.append("* resistor row ends")
+    lines += [f"xrd{i} vss vss vss {RESISTOR} $ end dummy" for i in (1, 2)]
     lines.append("")
 
     lines.append("* tail source, 16 units of the bias mirror give 20 uA")

@@ -14,25 +14,29 @@ xdp1 tail tail tail tail sky130_fd_pr__pfet_01v8 w=90 l=0.17 ad=26.1 as=26.1 pd=
 xdp2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=90 l=0.17 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ end dummy
 
 * mirror load
-* The 11.6 kOhm source resistors hold gm3 near 0.3 gm1 at tt, and the low-threshold devices give back
-* the gate voltage that the resistors take, so that vsd1 stays near 0.18 V at ff_hot.
+* The 11.6 kOhm source resistors hold gm3 near a third of gm1. Three short fingers a side keep the
+* device in moderate inversion, which gives back the gate voltage that the resistor takes from vsd1 at ff_hot.
 xr3 s3 vss vss sky130_fd_pr__res_high_po w=1.41 l=49
-xm3 mir mir s3 vss sky130_fd_pr__nfet_01v8_lvt w=8.25 l=3.6 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
+xm3 mir mir s3 vss sky130_fd_pr__nfet_01v8 w=24.75 l=1.2 nf=3 ad=4.785 as=4.785 pd=34.16 ps=34.16
 xr4 s4 vss vss sky130_fd_pr__res_high_po w=1.41 l=49
-xm4 n1 mir s4 vss sky130_fd_pr__nfet_01v8_lvt w=8.25 l=3.6 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
-xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=8.25 l=3.6 ad=2.3925 as=2.3925 pd=17.08 ps=17.08 $ end dummy
-xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=8.25 l=3.6 ad=2.3925 as=2.3925 pd=17.08 ps=17.08 $ end dummy
+xm4 n1 mir s4 vss sky130_fd_pr__nfet_01v8 w=24.75 l=1.2 nf=3 ad=4.785 as=4.785 pd=34.16 ps=34.16
+xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=24.75 l=1.2 nf=3 ad=4.785 as=4.785 pd=34.16 ps=34.16 $ end dummy
+xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=24.75 l=1.2 nf=3 ad=4.785 as=4.785 pd=34.16 ps=34.16 $ end dummy
 
 * second stage sink
 * The rule asks for four units equal to m4 with equal resistors. The unit width is corrected in the ldo_ea_m6 testbench.
 xr6a s6a vss vss sky130_fd_pr__res_high_po w=1.41 l=49
-xm6a vg n1 s6a vss sky130_fd_pr__nfet_01v8_lvt w=8.265 l=3.6 ad=2.39685 as=2.39685 pd=17.11 ps=17.11
+xm6a vg n1 s6a vss sky130_fd_pr__nfet_01v8 w=24.63 l=1.2 nf=3 ad=4.7618 as=4.7618 pd=34 ps=34
 xr6b s6b vss vss sky130_fd_pr__res_high_po w=1.41 l=49
-xm6b vg n1 s6b vss sky130_fd_pr__nfet_01v8_lvt w=8.265 l=3.6 ad=2.39685 as=2.39685 pd=17.11 ps=17.11
+xm6b vg n1 s6b vss sky130_fd_pr__nfet_01v8 w=24.63 l=1.2 nf=3 ad=4.7618 as=4.7618 pd=34 ps=34
 xr6c s6c vss vss sky130_fd_pr__res_high_po w=1.41 l=49
-xm6c vg n1 s6c vss sky130_fd_pr__nfet_01v8_lvt w=8.265 l=3.6 ad=2.39685 as=2.39685 pd=17.11 ps=17.11
+xm6c vg n1 s6c vss sky130_fd_pr__nfet_01v8 w=24.63 l=1.2 nf=3 ad=4.7618 as=4.7618 pd=34 ps=34
 xr6d s6d vss vss sky130_fd_pr__res_high_po w=1.41 l=49
-xm6d vg n1 s6d vss sky130_fd_pr__nfet_01v8_lvt w=8.265 l=3.6 ad=2.39685 as=2.39685 pd=17.11 ps=17.11
+xm6d vg n1 s6d vss sky130_fd_pr__nfet_01v8 w=24.63 l=1.2 nf=3 ad=4.7618 as=4.7618 pd=34 ps=34
+
+* resistor row ends
+xrd1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=49 $ end dummy
+xrd2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=49 $ end dummy
 
 * tail source, 16 units of the bias mirror give 20 uA
 xm5a tail vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -16,14 +16,15 @@ set m7_units 32
 set source_rows 2
 set source_dummies 2
 
-# mirror M3/M4 and second-stage sink M6, one device a unit, each with its own source resistor
-set nmos_device nfet_01v8_lvt
+# mirror M3/M4 and second-stage sink M6, widths per finger, each unit over its own source resistor
+set nmos_device nfet_01v8
+set nmos_fingers 3
 set mirror_w 8.25
-set mirror_l 3.6
+set mirror_l 1.2
 set m3_units 1
 set m4_units 1
-set sink_w 8.265
-set sink_l 3.6
+set sink_w 8.21
+set sink_l 1.2
 set m6_units 4
 set nmos_dummies 1
 set degeneration_w 1.41
@@ -177,7 +178,7 @@ set left [expr {$m6_units / 2}]
 set nmos_row [concat [lrepeat $nmos_dummies dummy] [lrepeat $left m6] $block \
     [lrepeat [expr {$m6_units - $left}] m6] [lrepeat $nmos_dummies dummy]]
 
-# source resistors hang below their units, feet on the straps src34 and src6
+# a resistor hangs below every unit, its foot on src34, src6 or, under the dummies, the substrate tap
 set strap_y [dict create src6 1.2 src34 2.0]
 set join_y 2.8
 set resistor_bottom 3.6
@@ -195,12 +196,12 @@ set nmos_w [expr {max($mirror_w, $sink_w)}]
 set half [expr {$nmos_w / 2.0}]
 set nmos_bar [expr {$half + 0.44}]
 set cy [expr {$resistor_bottom + $resistor_height + 1.5 + $nmos_bar}]
-set unit_pitch [expr {max($mirror_l, $sink_l) + 0.58 + 0.6}]
+set unit_pitch [expr {$nmos_fingers * (max($mirror_l, $sink_l) + 0.29) + 0.29 + 0.6}]
 set x 1.0
 set nmos_units {}
 foreach kind $nmos_row {
     if {$kind eq "m6"} { set w $sink_w; set l $sink_l } else { set w $mirror_w; set l $mirror_l }
-    set unit [place_mos $nmos_device n[llength $nmos_units] $x $cy $w $l 1]
+    set unit [place_mos $nmos_device n[llength $nmos_units] $x $cy $w $l $nmos_fingers]
     dict set unit kind $kind
     lappend nmos_units $unit
     set x [expr {$x + $unit_pitch}]
@@ -210,6 +211,7 @@ set channel [expr {$nmos_right + 1.0}]
 
 # drains on buses over the row, gates on buses above it, sources down to their resistors
 set nmos_bus [list vss [expr {0.8 * $half}] mir [expr {0.45 * $half}] n1 [expr {0.1 * $half}] vg [expr {-0.3 * $half}]]
+set gate_bus [dict create mir 0.75 n1 1.65]
 set link [expr {$resistor_bottom + $resistor_height - 1.08}]
 set foot [expr {$resistor_bottom + 1.08}]
 if {$degeneration_l == 0} {
@@ -223,21 +225,30 @@ foreach unit $nmos_units {
         m3 { set drain mir; set gate mir; set strap src34 }
         m4 { set drain n1; set gate mir; set strap src34 }
         m6 { set drain vg; set gate n1; set strap src6 }
-        dummy { set drain vss; set gate {}; set strap {} }
+        dummy { set drain vss; set gate {}; set strap vss }
     }
-    via1_at [strip_x $unit 0] [expr {$cy + [dict get $nmos_bus $drain]}]
-    set edge [gate_bar $unit 0 0 top]
+    set nf [dict get $unit nf]
+    set edge [gate_bar $unit 0 [expr {$nf - 1}] top]
+    for {set k 1} {$k <= $nf} {incr k 2} {
+        via1_at [strip_x $unit $k] [expr {$cy + [dict get $nmos_bus $drain]}]
+    }
     if {$gate eq {}} {
-        via1_at [strip_x $unit 1] [expr {$cy + [dict get $nmos_bus vss]}]
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            via1_at [strip_x $unit $k] [expr {$cy + [dict get $nmos_bus vss]}]
+        }
         strip_to_bar $unit 0 top
-        strip_to_bar $unit 1 top
-        continue
+        strip_to_bar $unit $nf top
+    } else {
+        stub [finger_x $unit 0] $edge [expr {$cy + $nmos_bar + [dict get $gate_bus $gate]}]
     }
-    stub [finger_x $unit 0] $edge [expr {$edge + ($gate eq "mir" ? 0.75 : 1.65)}]
 
-    set xs [strip_x $unit 1]
+    # sources on the even strips, joined at the bottom
     set top [expr {$cy - $half + 0.4}]
-    via1_at $xs $top
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        via1_at [strip_x $unit $k] $top
+    }
+    paint_box metal2 [strip_x $unit 0] [expr {$top - 0.13}] [strip_x $unit [expr {$nf - $nf % 2}]] [expr {$top + 0.13}]
+    set xs [snap_um [expr {([dict get $unit left] + [dict get $unit right]) / 2.0}]]
     paint_box metal2 [expr {$xs - 0.13}] $top [expr {$xs + 0.13}] $link
     via1_at $xs $link
     if {$degeneration_l > 0} {
@@ -249,13 +260,19 @@ foreach unit $nmos_units {
         move w [snap_um [expr {($x2 - $x1) / 2.0}]]um
         select clear
     }
-    if {$strap eq "src34"} {
-        paint_box metal1 [expr {$xs - 0.13}] [expr {$join_y - 0.2}] [expr {$xs + 0.13}] $foot
-        lappend feet34 $xs
-    } else {
-        set y [dict get $strap_y src6]
-        paint_box metal1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] $foot
-        via1_at $xs $y
+    switch $strap {
+        src34 {
+            paint_box metal1 [expr {$xs - 0.13}] [expr {$join_y - 0.2}] [expr {$xs + 0.13}] $foot
+            lappend feet34 $xs
+        }
+        src6 {
+            set y [dict get $strap_y src6]
+            paint_box metal1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] $foot
+            via1_at $xs $y
+        }
+        vss {
+            paint_box metal1 [expr {$xs - 0.13}] [expr {$tap_w / 2.0}] [expr {$xs + 0.13}] $foot
+        }
     }
 }
 
@@ -273,8 +290,9 @@ foreach {net offset} $nmos_bus {
 bus src34 [dict get $strap_y src34] [expr {$middle - 0.4}] $channel 0.5
 bus src6 [dict get $strap_y src6] 0.8 $channel 0.5
 set edge [expr {$cy + $nmos_bar}]
-bus mir [expr {$edge + 0.75}] 0.8 $channel 0.5
-bus n1 [expr {$edge + 1.65}] 0.8 $channel 0.5
+foreach {net offset} $gate_bus {
+    bus $net [expr {$edge + $offset}] 0.8 $channel 0.5
+}
 set nmos_top [expr {$edge + $gate_channel + 0.2}]
 lappend ptaps [list 0.5 $nmos_right 0.0]
 lappend ptaps [list 0.5 $nmos_right $nmos_top]

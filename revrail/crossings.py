@@ -86,6 +86,10 @@ BENCHES = {
         shown=("ibias_ua", "istart_ua", "itail_ua", "vin_vbp_v"),
         limits=(Limit(("ibias_ua",), "min", 1, "uA"),
                 Limit(("istart_ua",), "below", 0.5, "uA"))),
+    "ldo_bias_filter": Bench(
+        shown=("filter_pf", "vsg_v", "ibias_ua"),
+        limits=(Limit(("filter_pf",), "min", 17, "pF"),
+                Limit(("ibias_ua",), "min", 1, "uA"))),
     "ldo_bias_startup": Bench(
         shown=("ibias_20us_ua", "ibias_20us_zero_ua", "t90_us", "t90_zero_us", "ibias_peak_ua"),
         limits=(Limit(("ibias_20us_ua", "ibias_20us_zero_ua"), "min", 1, "uA"),)),
@@ -96,9 +100,10 @@ BENCHES = {
     "ldo_div_dc": Bench(
         shown=("ratio_error_ppm", "rtot_ohm", "rth_fb_ohm", "noise_ratio", "ratio_sigma_pct")),
     "ldo_ea_loop": Bench(
-        shown=("vout_v", "vos_mv", "vsd5_v", "itail_ua", "vsd7_v"),
+        shown=("vout_v", "vos_mv", "vsd1_v", "vsd5_v", "itail_ua", "vsd7_v"),
         limits=(Limit(("vout_v",), "within", 0.015, "V", centre=1.0),
                 Limit(("vos_mv",), "magnitude", 1, "mV"),
+                Limit(("vsd1_v",), "min", 0.15, "V"),
                 Limit(("vsd5_v",), "min", 0.25, "V"),
                 Limit(("itail_ua",), "min", 1, "uA")),
         loads=True),

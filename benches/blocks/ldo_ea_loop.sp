@@ -51,6 +51,7 @@ foreach load 0.1e-3 10e-3
   reset
   tran 20n 20u
   let vos = (v(fb) - v(inp)) * 1000
+  let vsd1 = v(xea.tail) - v(xea.mir)
   let vsd5 = v(vin) - v(xea.tail)
   let vsd7 = v(vin) - v(vg)
   let itail = 1e6 * (@m.xea.xm5a.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5b.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5c.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5d.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5e.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5f.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5g.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5h.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5i.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5j.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5k.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5l.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5m.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5n.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5o.msky130_fd_pr__pfet_01v8[id] + @m.xea.xm5p.msky130_fd_pr__pfet_01v8[id])
@@ -58,6 +59,7 @@ foreach load 0.1e-3 10e-3
   meas tran vos_mv avg vos from=18u to=20u
   meas tran vg_v avg v(vg) from=18u to=20u
   meas tran n1_v avg v(n1) from=18u to=20u
+  meas tran vsd1_v avg vsd1 from=18u to=20u
   meas tran vsd5_v avg vsd5 from=18u to=20u
   meas tran vsd7_v avg vsd7 from=18u to=20u
   meas tran itail_ua avg itail from=18u to=20u
@@ -69,6 +71,7 @@ foreach load 0.1e-3 10e-3
   echo "vout_v = $&vout_v"
   echo "vos_mv = $&vos_mv"
   echo "vg_v = $&vg_v"
+  echo "vsd1_v = $&vsd1_v"
   echo "vsd5_v = $&vsd5_v"
   echo "itail_ua = $&itail_ua"
   echo "vsd7_v = $&vsd7_v"

@@ -28,18 +28,18 @@ vforce vg 0 {vgmid}
 * one m4 unit with its source resistor at the same bias
 vunit unitdrain 0 {vgmid}
 xunitr unitsource 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
-xunit unitdrain n1 unitsource 0 sky130_fd_pr__nfet_01v8_lvt w=8.25 l=3.6 ad=2.3925 as=2.3925 pd=17.08 ps=17.08
+xunit unitdrain n1 unitsource 0 sky130_fd_pr__nfet_01v8 w=24.75 l=1.2 nf=3 ad=4.785 as=4.785 pd=34.16 ps=34.16
 
-* trial sink of four units of adjustable width, each with its own resistor
+* trial sink of four three-finger units of adjustable finger width, each with its own resistor
 vtrial trialdrain 0 {vgmid}
 xtrialr1 trialsource1 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
-xtrial1 trialdrain n1 trialsource1 0 sky130_fd_pr__nfet_01v8_lvt w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial1 trialdrain n1 trialsource1 0 sky130_fd_pr__nfet_01v8 w={3*wtrial} l=1.2 nf=3 ad={0.58*wtrial} as={0.58*wtrial} pd={4*(wtrial+0.29)} ps={4*(wtrial+0.29)}
 xtrialr2 trialsource2 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
-xtrial2 trialdrain n1 trialsource2 0 sky130_fd_pr__nfet_01v8_lvt w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial2 trialdrain n1 trialsource2 0 sky130_fd_pr__nfet_01v8 w={3*wtrial} l=1.2 nf=3 ad={0.58*wtrial} as={0.58*wtrial} pd={4*(wtrial+0.29)} ps={4*(wtrial+0.29)}
 xtrialr3 trialsource3 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
-xtrial3 trialdrain n1 trialsource3 0 sky130_fd_pr__nfet_01v8_lvt w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial3 trialdrain n1 trialsource3 0 sky130_fd_pr__nfet_01v8 w={3*wtrial} l=1.2 nf=3 ad={0.58*wtrial} as={0.58*wtrial} pd={4*(wtrial+0.29)} ps={4*(wtrial+0.29)}
 xtrialr4 trialsource4 0 0 sky130_fd_pr__res_high_po w=1.41 l=49
-xtrial4 trialdrain n1 trialsource4 0 sky130_fd_pr__nfet_01v8_lvt w={wtrial} l=3.6 ad={0.29*wtrial} as={0.29*wtrial} pd={2*(wtrial+0.29)} ps={2*(wtrial+0.29)}
+xtrial4 trialdrain n1 trialsource4 0 sky130_fd_pr__nfet_01v8 w={3*wtrial} l=1.2 nf=3 ad={0.58*wtrial} as={0.58*wtrial} pd={4*(wtrial+0.29)} ps={4*(wtrial+0.29)}
 
 .control
 set num_threads=1
@@ -65,9 +65,9 @@ foreach suffix a b c d e f g h i j k l m n o p q r s t u v w x y z aa ab ac ad a
   let i7 = i7 + @m.xea.xm7{$suffix}.msky130_fd_pr__pfet_01v8[id]
 end
 foreach suffix a b c d
-  let i6 = i6 + @m.xea.xm6{$suffix}.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i6 = i6 + @m.xea.xm6{$suffix}.msky130_fd_pr__nfet_01v8[id]
 end
-let iunit = @m.xunit.msky130_fd_pr__nfet_01v8_lvt[id]
+let iunit = @m.xunit.msky130_fd_pr__nfet_01v8[id]
 let i7_ua = i7 * 1e6
 let i6_ua = i6 * 1e6
 let imbalance_na = (i6 - i7) * 1e9
@@ -83,7 +83,7 @@ if i7 < 1e-6
   echo "Error: second stage current below 1 uA, the bias sits in its off state"
 end
 
-* unit width that balances four units, by bisection inside the model bin above 7 um
+* finger width that balances four units, by bisection inside the model bin above 7 um of total width
 set low = 7.0
 set high = 8.6
 repeat 14
