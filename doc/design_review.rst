@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from ``signoff run signoff/ldo.toml``, with ldo_ea extracted from its layout, unless another run is named.
+Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Findings D1 to D4 and T5 were made on the signed-off circuit and on the plan for the trim and power-down, and led to the mirror and filter on the specified devices. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from the runs of ``make datasheet``, which run the testbenches of ``signoff/ldo.toml`` at the three corners with ldo_ea extracted from its layout, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -17,14 +17,14 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - No common-mode headroom for a PMOS input pair
      - At ss_cold a long pfet_01v8 diode needs 1.08 V at 2.5 uA, so 0.6 V + Vsg1 leaves M5 nothing and the tail collapses.
      - high
-     - M1/M2 at L = 0.17 um, W/L 2118, 61 um2 a side, n-well on the common source. Vsd5 at ss_cold is 0.33 V.
-     - dc bench, which prints vsd5_v at every corner and both loads (0.298 V at ss_cold, 0.1 mA, schematic); the ldo_ea_loop block testbench, which prints itail_ua; step and psrr at ss_cold; ``make crossings``, which runs ldo_ea_loop at ss devices with low passives (vsd5_v 0.276 V, the least of every run) and the whole regulator at ss_cold with 1.95 V (doc/crossings.md).
+     - M1/M2 at L = 0.17 um, W/L 2118, 61 um2 a side, n-well on the common source. Vsd5 at ss_cold is 0.30 V.
+     - dc bench, which prints vsd5_v at every corner and both loads (0.302 V at ss_cold, 0.1 mA); the ldo_ea_loop block testbench, which prints itail_ua; step and psrr at ss_cold; ``make crossings``, which runs ldo_ea_loop at ss devices with low passives (vsd5_v 0.275 V, the least of every run) and the whole regulator at ss_cold with 1.95 V (doc/crossings.md).
    * - R2
      - Phase-margin budget with one pole and the wrong corner
      - At ff_hot and 0.1 mA the output pole falls near 10 MHz while the unity-gain frequency rises; the fb, mirror, Miller and Rz poles were left out.
      - high
      - Unity-gain frequency near 2.5 MHz at tt (2.46 MHz), every pole budgeted at ff_hot and 0.1 mA. No feed-forward capacitor was needed.
-     - loop bench at every corner and both loads, with unity-gain frequency and gain margin printed. Worst phase margin 83.3 degrees at ff_hot, 0.1 mA, on the extracted ldo_ea. ``make crossings`` runs the loop at ff_hot with 1.7 V (83.3 degrees) and ldo_comp_loop at every crossing, the least 84.8 degrees (doc/crossings.md).
+     - loop bench at every corner and both loads, with unity-gain frequency and gain margin printed. Worst phase margin 90.0 degrees at ff_hot, 0.1 mA, on the extracted ldo_ea. ``make crossings`` runs the loop at ff_hot with 1.7 V (90.0 degrees) and ldo_comp_loop at every crossing, the least 91.5 degrees (doc/crossings.md).
    * - R3
      - A failed simulation could read as a pass
      - A transient stopped by "timestep too small" leaves a partial waveform whose last sample passes as the final value; an AC deck can sit at a non-regulating operating point.
@@ -42,37 +42,37 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - vout follows vin before the pair conducts, overshoots, and can dip below the band after the amplifier leaves saturation.
      - medium
      - Start-up budgeted as pair turn-on, recovery and fall into the band without a dip.
-     - startup bench at every corner and both loads, printing settle_us, vpeak_v and vdip_v. Worst settling 8.27 us at ss_cold.
+     - startup bench at every corner and both loads, printing settle_us, vpeak_v and vdip_v. Worst settling 10.24 us at ss_cold and 10 mA.
    * - R6
      - The model lacked the law that sets the undershoot
      - At 0.1 mA the follower is in weak inversion, so a square-law model reads the undershoot about 65 % low.
      - medium
      - EKV pass device with gate capacitances, fitted per corner from a DC sweep of ldo_pass.
-     - the model bench of ``signoff/ldo.toml``, which fits the EKV law to a gate sweep of ldo_pass from 0.05 to 15 mA at each corner, refuses a law that misses the sweep by more than 5 mV, and meets model_undershoot at every corner (-7.65 % at tt, -4.77 % at ss_cold, -5.80 % at ff_hot).
+     - the model bench of ``signoff/ldo.toml``, which fits the EKV law to a gate sweep of ldo_pass from 0.05 to 15 mA at each corner, refuses a law that misses the sweep by more than 5 mV, and meets model_undershoot at every corner (-3.48 % at tt, -2.50 % at ss_cold, -6.78 % at ff_hot).
    * - R7
      - An ldo_ea testbench alone could not measure the offset row
      - Without the compensation, the pass gate and the load, the loop oscillates or sits at vg = 0.6 V.
      - medium
      - The analog configuration of ldo_ea reuses the whole-regulator dc deck.
-     - ``signoff run signoff/ldo_ea.toml``, whose output_error row runs the whole-regulator dc deck on the extracted ldo_ea at every corner (worst -7.30 mV at ff_hot, 10 mA) and ends in SIGNOFF PASS.
+     - ``signoff run signoff/ldo_ea.toml``, whose output_error row runs the whole-regulator dc deck on the extracted ldo_ea at every corner (worst +5.14 mV at ff_hot, 0.1 mA) and ends in SIGNOFF PASS.
    * - R8
      - The noise stretch row had no budget
      - Divider and pair give about 48 nV/rtHz at vout, about 107 uVrms over twice a 2.5 MHz unity-gain frequency.
      - low
      - Noise line in the budget, weak-inversion pair.
-     - noise bench at every corner and both loads. The stretch row is missed at ff_hot and 0.1 mA only (113.6 uVrms on the extracted ldo_ea). The first circuit gave 152 uVrms at tt and 178 uVrms at ff_hot.
+     - noise bench at every corner and both loads. The stretch row is met at every corner and both loads, the worst 96.0 uVrms at ff_hot and 0.1 mA on the extracted ldo_ea. The first circuit gave 152 uVrms at tt and 178 uVrms at ff_hot.
    * - R9
      - Pass-device threshold at ss_cold
      - A hand estimate put vg above 1.42 V at W = 1.5 mm; a single-device run contradicted it.
      - low
-     - Width set by simulation at ss_cold: six 100 um fingers at L = 0.55 um give vg = 1.277 V at 10 mA.
+     - Width set by simulation at ss_cold: six 100 um fingers at L = 0.55 um give vg = 1.276 V at 10 mA.
      - dc bench, which prints vg_v and vsd7_v at every corner and both loads (vsd7_v 0.42 V at ss_cold, 10 mA).
    * - C1
      - The mirror load sets the noise and much of the random offset
      - At tt and 0.1 mA, M3 and M4 gave 81 % of the output noise power at 100 kHz, with gm3 = 68 uS against gm1 = 74 uS a side.
      - high
-     - One 8.25/3.6 nfet_01v8_lvt a side over an 11.6 kOhm res_high_po source resistor, M6 alike; tail 20 uA, second stage 40 uA, Cc 4.5 pF, about 17 pF from vbp to vin. gm3/gm1 is 0.287 at tt, and the mirror gives 21.8 % of the noise power at 100 kHz. M6 is 0.2 % over the rule's width.
-     - noise bench at every corner (99.2 / 83.8 uVrms at tt); per-device noise record at 100 kHz in doc/design_notes.md, before and after; output_error row; ldo_ea_m6 block testbench for the M6 width.
+     - An 11.6 kOhm res_high_po source resistor under each mirror and sink unit; tail 20 uA, second stage 40 uA, Cc 4.5 pF, a filtered vbp. With the mirror now three 8.25/1.2 um nfet_01v8 fingers a side (D1), gm3,eff/gm1 is 0.355 at tt. The mirror's flicker noise gives it 44 % of the noise power at 100 kHz, while the integrated noise fell. M6 is 0.5 % under the rule's width.
+     - noise bench at every corner (86.4 / 74.8 uVrms at tt); per-device noise record at 100 kHz in doc/design_notes.md, before and after; output_error row; ldo_ea_m6 block testbench for the M6 width.
    * - C2
      - ldo_comp had no ground pin
      - The body of Rz and the wire estimate of its inner node were tied to vg.
@@ -83,7 +83,7 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - The crossings were not run
      - The slow-cold and fast-hot low-supply crossings and the passive crossings were no make target.
      - medium
-     - ``make crossings`` runs each block testbench at six crossings and the whole-regulator loop and start-up at the two supply crossings, and writes doc/crossings.md with its failures. All 46 results pass.
+     - ``make crossings`` runs each block testbench at six crossings and the whole-regulator loop and start-up at the two supply crossings, and writes doc/crossings.md with its failures. All 52 results pass.
      - doc/crossings.md, generated by revrail/crossings.py; tests/test_crossings.py.
    * - C4
      - The drawn core's own row would test nothing new
@@ -101,7 +101,7 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - A mirror in strong inversion takes the pair's drain headroom at ff_hot
      - A 2/7.5 um mirror left Vsd1 at 72 mV at ff_hot and cost 13 dB of loop gain.
      - high
-     - Source degeneration on M3, M4 and M6 alike, with low-threshold devices that give back the gate voltage the resistors take. Vsd1 is 0.180 V at ff_hot and 0.1 mA (schematic).
+     - Source degeneration on M3, M4 and M6 alike, with the mirror device in moderate inversion so that it gives back the gate voltage the resistors take (D1). Vsd1 is 0.215 V at ff_hot at both loads.
      - dc bench, which prints vsd1_v at every corner and both loads.
    * - C7
      - Wire resistance in the drawn core is not simulated
@@ -114,4 +114,34 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - A slip in ip/ldo_ea.sp reaches no simulation once the core is extracted, and Rz ten times too low keeps the phase margin above 45 degrees.
      - medium
      - The circuit fault puts Cc from n1 to vss in ldo_comp, which gives -72.9 degrees at ff_hot and 0.1 mA. The layout fault moves the pair's bottom gate stubs so that the even fingers land on the other input.
-     - faults check in both configurations (cc_to_vss caught by spec:phase_margin, pair_gate_swap caught by lvs, bias_resistor_wide caught by spec:iq). The last doubles the bias currents, and the refitted model moves with the blocks (undershoot 35.4 to 27.7 mV at tt, still -7.4 % from the transistors), so only a transistor row can catch it.
+     - faults check in both configurations (cc_to_vss caught by spec:phase_margin, pair_gate_swap caught by lvs, bias_resistor_wide caught by spec:iq). The last doubles the bias currents, and the refitted model moves with the blocks (on the low-threshold circuit the model's undershoot at tt went from 35.4 to 27.7 mV and stayed -7.4 % from the transistors), so only a transistor row can catch it.
+   * - D1
+     - The core was built on devices outside the specification
+     - M3, M4 and M6 were nfet_01v8_lvt and the vbp filter pfet_01v8_lvt, an extra implant mask. Swapped to nfet_01v8 with nothing else changed, Vsd1 is 79 mV and the offset 0.94 mV at ff_hot and 0.1 mA (schematic).
+     - high
+     - Mirror and sink on nfet_01v8, three 8.25/1.2 um fingers a unit over the same resistors, in moderate inversion (gm/Id 16.1 /V at ff_hot). M6 found again at 8.21 um a finger. Vsd1 0.215 V at ff_hot at both loads and 0.225 V at the fast low-supply crossing (schematic), gm3,eff/gm1 0.33 to 0.36.
+     - dc bench, which prints vsd1_v and vsd5_v at every corner and both loads; ldo_ea_loop at every crossing, held to vsd1_v of 0.15 V and vsd5_v of 0.25 V by ``make crossings``; ldo_ea_m6 block testbench; tests/test_netlists.py, which refuses a device outside the specification's set in ip/ and layout/.
+   * - D2
+     - The degeneration resistors had no dummies
+     - The resistor row ended on an active M6 resistor at each side, so the etch at the ends acted on M6 against M4.
+     - low
+     - A dummy res_high_po at each end of the row, under the dummy units, both ends on vss.
+     - layout/ldo_ea.tcl; ``signoff run signoff/ldo_ea.toml`` (LVS drops the shorted dummies, and the extracted netlist that the rows simulate holds all eight resistors).
+   * - D3
+     - The typical table called extracted figures schematic
+     - ``make`` printed "schematic" in every row, copied from the tool's values.csv, while ldo_ea is extracted in every run.
+     - low
+     - revrail/table.py gives each row's view from the layout keys of the configuration.
+     - tests/test_table.py; the ``make`` output.
+   * - D4
+     - Plotting and reading code went round in a circle
+     - revrail/bursts.py and revrail/datasheet.py imported each other.
+     - low
+     - revrail/records.py owns the readers and plots that both use.
+     - tests/test_records.py, which checks the package's import graph for cycles.
+   * - T5
+     - The bias filter lost a third of its capacitance on pfet_01v8
+     - A 10/10 um pfet_01v8 unit at the bias's source-gate voltage gives 0.46 to 0.50 pF where the low-threshold unit gave 0.73 pF, so 24 units make 11 to 12 pF.
+     - low
+     - 42 pfet_01v8 units, 19.4 pF at ff_hot, 20.0 pF at tt and 21.3 pF at ss_cold, and a 26 kOhm resistor from the bias diode to vbp.
+     - ldo_bias_filter block testbench at every corner and crossing, held to 17 pF by ``make crossings`` (18.5 pF at the least); noise bench at every corner; startup bench (worst 10.24 us).

@@ -16,31 +16,33 @@ A two-stage Miller error amplifier drives the gate of a native NMOS source follo
 
 ## Results
 
-ldo_ea is drawn in Magic and extracted, and the other four blocks are simulated from their schematics. Every figure below comes from the run `signoff run signoff/ldo.toml` that `make check` makes, with ldo_ea extracted from its layout, unless its source says schematic. The schematic figures come from `signoff sim signoff/ldo.toml dc --schematic --corner CORNER`. The reports are `build/signoff/ldo/report.json` and `build/signoff/ldo_ea/report.json`, and a table is printed by `python3 -m revrail.table build/signoff/ldo/spec/values.csv`. Its netlist column reads schematic for `ldo.toml` runs, although the netlists that signoff writes for them hold the extracted ldo_ea. The output error is the mean minus and plus three sigma of 30 fixed-seed mismatch samples. A row given at tt only is specified at the typical corner alone.
+ldo_ea is drawn in Magic and extracted, and the other four blocks are simulated from their schematics. Every figure below comes from the runs of `make datasheet`, which runs each testbench with `signoff sim signoff/ldo.toml` at the three corners with ldo_ea extracted from its layout, unless its source says schematic. `signoff run signoff/ldo.toml`, which `make check` makes, runs the same testbenches and holds them to the limits. The schematic figures come from `signoff sim signoff/ldo.toml dc --schematic --corner CORNER`. The reports of the sign-off runs are `build/signoff/ldo/report.json` and `build/signoff/ldo_ea/report.json`, and a table is printed by `python3 -m revrail.table --config signoff/ldo.toml build/signoff/ldo/spec/values.csv`. The table gives each row's view from the layout keys of the configuration. The output error is the mean minus and plus three sigma of 30 fixed-seed mismatch samples. A row given at tt only is specified at the typical corner alone.
 
 | Row | Load | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Output voltage | 0.1 / 10 mA | extracted | 1.0002 / 0.9997 V | 1.0002 / 0.9999 V | 1.0005 / 0.9995 V | 0.985 to 1.015 V |
-| Output error, mean ± 3 sigma | 0.1 mA | extracted | -6.49 to 6.69 mV | -6.60 to 6.69 mV | -6.32 to 7.04 mV | ±15 mV (stretch ±8 mV) |
-| Output error, mean ± 3 sigma | 10 mA | extracted | -6.98 to 6.19 mV | -6.89 to 6.39 mV | -7.30 to 6.02 mV | ±15 mV (stretch ±8 mV) |
-| Output error, mean ± 3 sigma | 0.1 mA | schematic | -5.75 to 5.63 mV | -6.01 to 5.77 mV | -5.20 to 5.66 mV | ±15 mV (stretch ±8 mV) |
-| Output error, mean ± 3 sigma | 10 mA | schematic | -6.25 to 5.13 mV | -6.31 to 5.47 mV | -6.21 to 4.68 mV | ±15 mV (stretch ±8 mV) |
-| Systematic input offset | 0.1 / 10 mA | extracted | 0.136 / -0.161 mV | 0.108 / -0.068 mV | 0.283 / -0.311 mV | ±1 mV |
-| Systematic input offset | 0.1 / 10 mA | schematic | 0.145 / -0.152 mV | 0.114 / -0.062 mV | 0.297 / -0.290 mV | ±1 mV |
-| Undershoot, 0.1 to 10 mA in 1 us | | extracted | 38.4 mV | 31.1 mV | 47.0 mV | 100 mV |
-| Overshoot, 10 to 0.1 mA in 1 us | | extracted | 53.3 mV | 47.2 mV | 58.9 mV | 100 mV |
-| Verilog-A model's undershoot against the transistors | | model against extracted | -7.65 % | -4.77 % | -5.80 % | ±20 % |
-| Phase margin | 0.1 / 10 mA | extracted | 90.6 / 99.6 deg | 96.7 / 102.0 deg | 83.3 / 97.2 deg | 45 deg |
-| PSRR at 100 kHz | 10 mA | extracted | 45.4 dB | 44.0 dB | 46.8 dB | 22 dB |
-| Start-up, within 2 % from t = 0 | 0.1 / 10 mA | extracted | 8.28 / 8.12 us | 9.08 / 9.07 us | 7.29 / 7.28 us | 20 us |
+| Output voltage | 0.1 / 10 mA | extracted | 1.0002 / 0.9998 V | 1.0002 / 0.9999 V | 1.0004 / 0.9996 V | 0.985 to 1.015 V |
+| Output error, mean ± 3 sigma | 0.1 mA | extracted | -4.01 to 4.94 mV | -4.07 to 4.91 mV | -3.83 to 5.14 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 10 mA | extracted | -4.46 to 4.49 mV | -4.35 to 4.62 mV | -4.63 to 4.34 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 0.1 mA | schematic | -6.15 to 6.94 mV | -6.16 to 6.85 mV | -6.00 to 7.22 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 10 mA | schematic | -6.60 to 6.50 mV | -6.44 to 6.57 mV | -6.80 to 6.42 mV | ±15 mV (stretch ±8 mV) |
+| Systematic input offset | 0.1 / 10 mA | extracted | 0.126 / -0.141 mV | 0.097 / -0.071 mV | 0.242 / -0.235 mV | ±1 mV |
+| Systematic input offset | 0.1 / 10 mA | schematic | 0.130 / -0.137 mV | 0.100 / -0.068 mV | 0.247 / -0.228 mV | ±1 mV |
+| Source-drain voltage of M1 | 0.1 / 10 mA | extracted | 0.449 / 0.449 V | 0.639 / 0.639 V | 0.215 / 0.215 V | 0.15 V (budget) |
+| Source-drain voltage of M5 | 0.1 / 10 mA | extracted | 0.605 / 0.601 V | 0.302 / 0.297 V | 0.989 / 0.984 V | 0.25 V (budget) |
+| Undershoot, 0.1 to 10 mA in 1 us | | extracted | 33.8 mV | 28.4 mV | 39.5 mV | 100 mV |
+| Overshoot, 10 to 0.1 mA in 1 us | | extracted | 49.8 mV | 44.9 mV | 53.3 mV | 100 mV |
+| Verilog-A model's undershoot against the transistors | | model against extracted | -3.48 % | -2.50 % | -6.78 % | ±20 % |
+| Phase margin | 0.1 / 10 mA | extracted | 96.9 / 105.6 deg | 101.8 / 106.7 deg | 90.0 / 104.6 deg | 45 deg |
+| PSRR at 100 kHz | 10 mA | extracted | 46.0 dB | 44.5 dB | 47.9 dB | 22 dB |
+| Start-up, within 2 % from t = 0 | 0.1 / 10 mA | extracted | 8.59 / 8.84 us | 9.94 / 10.24 us | 7.24 / 7.49 us | 20 us |
 | Bias current after start-up | 0.1 / 10 mA | extracted | 5.04 / 5.03 uA | 3.59 / 3.58 uA | 7.23 / 7.23 uA | 1 uA |
-| Quiescent current | 0.1 mA | extracted | 90.5 uA | | | 120 uA |
-| Output noise, 10 kHz to 10 MHz | 0.1 / 10 mA | extracted | 99.2 / 83.8 uVrms | 86.9 / 73.7 uVrms | 113.6 / 95.8 uVrms | 100 uVrms (stretch) |
-| Drawn area of ldo_ea | | layout | 6798.7 um2 | | | |
+| Quiescent current | 0.1 mA | extracted | 94.7 uA | | | 120 uA |
+| Output noise, 10 kHz to 10 MHz | 0.1 / 10 mA | extracted | 86.4 / 74.8 uVrms | 77.3 / 67.0 uVrms | 96.0 / 82.7 uVrms | 100 uVrms (stretch) |
+| Drawn area of ldo_ea | | layout | 7125.7 um2 | | | |
 
 The drawn area is the figure ldo_ea.area_um2 of `signoff run signoff/ldo_ea.toml`, which ends in SIGNOFF PASS with DRC (KLayout and Magic), LVS and extraction clean and the output error met on the extracted core at the three corners. Extraction is capacitance only, so the figures on the extracted core hold no wire resistance. `doc/design_notes.md` gives a hand estimate of each strap's resistance and the offset it could cause.
 
-The noise stretch row is missed at ff_hot and 0.1 mA. The figure is a `.noise` estimate with the reference path noiseless, and the miss stands in `signoff/pending`. The model's row compares the undershoot of `model/ldo.va`, fitted at each corner to the blocks with ldo_ea extracted, with the transistors' on the same load step. The full electrical tables, with minimum, typical and maximum over the corners, the model's agreement, long load bursts and the main curves, are in `doc/datasheet.md`. Results at the corner crossings are in `doc/crossings.md`.
+The extracted core and the schematic give different output errors with the same seeds, because the extracted netlist holds each finger as an instance of its own and the draws fall on other devices. Both are 30-sample estimates of the same spread. The noise figure is a `.noise` estimate with the reference path noiseless. The model's row compares the undershoot of `model/ldo.va`, fitted at each corner to the blocks with ldo_ea extracted, with the transistors' on the same load step. The full electrical tables, with minimum, typical and maximum over the corners, the model's agreement, long load bursts and the main curves, are in `doc/datasheet.md`. Results at the corner crossings are in `doc/crossings.md`. The trim on pins and the power-down pin are not built yet, and each of their parts stands in `signoff/pending`.
 
 ## Ports
 
@@ -54,17 +56,17 @@ The noise stretch row is missed at ff_hot and 0.1 mA. The figure is a `.noise` e
 
 ## Blocks
 
-Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes their files. The netlists are hand-written, except `ip/ldo_ea.sp`, whose repeated units are typed out by `ip/ldo_ea.py` (a test checks that the two agree). The devices are the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, nfet_03v3_nvt, res_high_po and cap_mim_m3_1, with junction areas on every MOS and estimated wire capacitances (C elements named cw_NET) on every net that is not drawn.
+Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes their files. The netlists are hand-written, except `ip/ldo_ea.sp`, whose repeated units are typed out by `ip/ldo_ea.py` (a test checks that the two agree). The devices are the kit's nfet_01v8, pfet_01v8, nfet_03v3_nvt, res_high_po and cap_mim_m3_1, with junction areas on every MOS and estimated wire capacitances (C elements named cw_NET) on every net that is not drawn.
 
 | Block | Ports | Contents |
 |---|---|---|
-| ldo_bias | vin vss vbp | beta-multiplier, NMOS 1:4 at 40/5 with a 10.7 kOhm source resistor, PMOS 1:1 mirror of 10/1 units, start-up branch, 24 PMOS capacitor units (about 17 pF) from vbp to vin; 5.0 uA a branch at tt |
-| ldo_ea | vin vss vbp inm inp n1 vg | pair of 4 x 90/0.17 a side with the n-well on the common source, low-threshold mirror of one 8.25/3.6 device a side over an 11.6 kOhm source resistor, tail of 16 units (19.7 uA), second stage of 4 x 8.265/3.6, each over its own 11.6 kOhm resistor, against 32 units (40 uA), dummies |
+| ldo_bias | vin vss vbp | beta-multiplier, NMOS 1:4 at 40/5 with a 10.7 kOhm source resistor, PMOS 1:1 mirror of 10/1 units, start-up branch, vbp filter of about 26 kOhm from the diode and 42 PMOS capacitor units (19.4 to 21.3 pF) from vbp to vin; 5.0 uA a branch at tt |
+| ldo_ea | vin vss vbp inm inp n1 vg | pair of 4 x 90/0.17 a side with the n-well on the common source, mirror of one three-finger 24.75/1.2 device a side over an 11.6 kOhm source resistor, tail of 16 units (19.7 uA), second stage of 4 three-finger units of 24.63/1.2, each over its own 11.6 kOhm resistor, against 32 units (40 uA), dummies |
 | ldo_comp | n1 vg vss | Rz of 13.7 kOhm (res_high_po, body on vss) in series with Cc of 4.5 pF (cap_mim_m3_1) |
 | ldo_pass | vin vg vout vss | six 100/0.55 nfet_03v3_nvt fingers |
-| ldo_div | sns fb vss | five 9.6 kOhm res_high_po units of 2.85 x 83 um, two above fb and three below |
+| ldo_div | sns fb vss | five 8.0 kOhm res_high_po units of 2.85 x 69 um, two above fb and three below |
 
-The second-stage sink M6 is widened by 0.2 % from the published zero-offset rule, so that M6 and M7 balance at the drain voltages they really see. `doc/design_notes.md` gives the correction and the runs that found it.
+The second-stage sink M6 is narrowed by 0.5 % from the published zero-offset rule, so that M6 and M7 balance at the drain voltages they really see. `doc/design_notes.md` gives the correction and the runs that found it.
 
 ## Tools
 

@@ -23,10 +23,13 @@ A result passes when the worst of its figures over both loads meets every limit 
 |---|---|---|
 | ldo_bias_dc | ibias_ua | at least 1 uA |
 | ldo_bias_dc | istart_ua | below 0.5 uA |
+| ldo_bias_filter | filter_pf | at least 17 pF |
+| ldo_bias_filter | ibias_ua | at least 1 uA |
 | ldo_bias_startup | ibias_20us_ua or ibias_20us_zero_ua | at least 1 uA |
 | ldo_comp_loop | pm_deg | at least 45 deg |
 | ldo_ea_loop | vout_v | within 1 V ± 0.015 V |
 | ldo_ea_loop | vos_mv | at most 1 mV in magnitude |
+| ldo_ea_loop | vsd1_v | at least 0.15 V |
 | ldo_ea_loop | vsd5_v | at least 0.25 V |
 | ldo_ea_loop | itail_ua | at least 1 uA |
 | ldo_pass_dc | vg_10m_v | at most 1.45 V |
@@ -37,16 +40,16 @@ A result passes when the worst of its figures over both loads meets every limit 
 
 ## Summary
 
-All 46 results pass or are recorded.
+All 52 results pass or are recorded.
 
-| Crossing | ldo_bias_dc | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
-| ff_hot_low_vdd | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
-| tt_passives_high | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| tt_passives_low | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| ss_cold_passives_low | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| ff_hot_passives_high | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| Crossing | ldo_bias_dc | ldo_bias_filter | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | pass | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
+| ff_hot_low_vdd | pass | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
+| tt_passives_high | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| tt_passives_low | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| ss_cold_passives_low | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| ff_hot_passives_high | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
 
 ## ldo_bias_dc
 
@@ -59,60 +62,71 @@ All 46 results pass or are recorded.
 | ss_cold_passives_low | 4.9792 | 0.0085584 | 9.5302 | 1.1477 | pass |
 | ff_hot_passives_high | 5.1602 | 0.20469 | 10.156 | 0.87207 | pass |
 
+## ldo_bias_filter
+
+| Crossing | filter_pf | vsg_v | ibias_ua | Result |
+|---|---|---|---|---|
+| ss_cold_high_vdd | 21.337 | 1.1335 | 3.6994 | pass |
+| ff_hot_low_vdd | 19.325 | 0.89399 | 6.9968 | pass |
+| tt_passives_high | 19.568 | 1.0094 | 4.3343 | pass |
+| tt_passives_low | 20.505 | 1.0289 | 5.9936 | pass |
+| ss_cold_passives_low | 22.166 | 1.1477 | 4.9792 | pass |
+| ff_hot_passives_high | 18.482 | 0.87207 | 5.1602 | pass |
+
 ## ldo_bias_startup
 
 | Crossing | ibias_20us_ua | ibias_20us_zero_ua | t90_us | t90_zero_us | ibias_peak_ua | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high_vdd | 3.6993 | 3.6993 | 7.5804 | 7.5803 | 13.923 | pass |
-| ff_hot_low_vdd | 6.9968 | 6.9968 | 7.9639 | 7.9639 | 8.516 | pass |
-| tt_passives_high | 4.3343 | 4.3343 | 7.8931 | 7.8933 | 11.262 | pass |
-| tt_passives_low | 5.9936 | 5.9936 | 7.9353 | 7.9356 | 11.499 | pass |
-| ss_cold_passives_low | 4.9792 | 4.9792 | 8.5532 | 8.5532 | 12.94 | pass |
-| ff_hot_passives_high | 5.1602 | 5.1602 | 7.0674 | 7.0674 | 9.0836 | pass |
+| ss_cold_high_vdd | 3.6991 | 3.6991 | 7.4896 | 7.4895 | 11.007 | pass |
+| ff_hot_low_vdd | 6.9968 | 6.9968 | 7.7099 | 7.71 | 6.9968 | pass |
+| tt_passives_high | 4.3341 | 4.3341 | 7.6982 | 7.6981 | 8.7468 | pass |
+| tt_passives_low | 5.9936 | 5.9936 | 7.7962 | 7.7962 | 9.1902 | pass |
+| ss_cold_passives_low | 4.9791 | 4.9791 | 8.5097 | 8.5096 | 10.601 | pass |
+| ff_hot_passives_high | 5.1601 | 5.1601 | 6.7455 | 6.7454 | 6.7632 | pass |
 
 ## ldo_comp_loop
 
 | Crossing | pm_deg at 0.1 / 10 mA | ugf_hz at 0.1 / 10 mA | gm_db at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 99.17 / 104.63 | 2.2486e+06 / 1.8962e+06 | 10.401 / 12.665 | pass |
-| ff_hot_low_vdd | 84.797 / 98.237 | 2.676e+06 / 2.3492e+06 | 14.363 / 14.405 | pass |
-| tt_passives_high | 96.584 / 103.03 | 1.888e+06 / 1.6099e+06 | 12.246 / 13.739 | pass |
-| tt_passives_low | 86.473 / 98.685 | 3.1708e+06 / 2.7501e+06 | 12.578 / 13.462 | pass |
-| ss_cold_passives_low | 88.708 / 99.077 | 3.5827e+06 / 3.0639e+06 | 11.063 / 12.844 | pass |
-| ff_hot_passives_high | 95.252 / 103.22 | 1.7264e+06 / 1.4838e+06 | 13.521 / 14.092 | pass |
+| ss_cold_high_vdd | 104.44 / 109.49 | 2.3978e+06 / 1.9941e+06 | 10.274 / 12.42 | pass |
+| ff_hot_low_vdd | 91.549 / 105.52 | 3.0298e+06 / 2.6426e+06 | 14.393 / 13.362 | pass |
+| tt_passives_high | 102.22 / 108.33 | 2.0326e+06 / 1.7126e+06 | 12.139 / 13.293 | pass |
+| tt_passives_low | 93.476 / 105.66 | 3.4749e+06 / 2.9828e+06 | 12.664 / 12.759 | pass |
+| ss_cold_passives_low | 95.198 / 105.28 | 3.8562e+06 / 3.2603e+06 | 11.042 / 12.37 | pass |
+| ff_hot_passives_high | 101.11 / 109.06 | 1.9151e+06 / 1.6259e+06 | 13.383 / 13.439 | pass |
 
 ## ldo_div_dc
 
 | Crossing | ratio_error_ppm | rtot_ohm | rth_fb_ohm | noise_ratio | ratio_sigma_pct | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high_vdd | 4.1744e-08 | 52878 | 12691 | 1 | 0.050485 | recorded |
-| ff_hot_low_vdd | -5.5178e-08 | 42976 | 10314 | 1 | 0.051421 | recorded |
-| tt_passives_high | 2.2204e-08 | 54621 | 13109 | 1 | 0.050371 | recorded |
-| tt_passives_low | 7.9936e-09 | 40911 | 9818.6 | 1 | 0.051707 | recorded |
-| ss_cold_passives_low | 1.2879e-08 | 39606 | 9505.5 | 1 | 0.051911 | recorded |
-| ff_hot_passives_high | 2.0872e-08 | 57380 | 13771 | 1 | 0.050213 | recorded |
+| ss_cold_high_vdd | -1.6986e-08 | 44094 | 10582 | 1 | 0.051282 | recorded |
+| ff_hot_low_vdd | -1.0214e-08 | 35834 | 8600.2 | 1 | 0.05263 | recorded |
+| tt_passives_high | 1.0658e-08 | 45544 | 10931 | 1 | 0.051118 | recorded |
+| tt_passives_low | 2.82e-08 | 34115 | 8187.7 | 1 | 0.053038 | recorded |
+| ss_cold_passives_low | -8.5487e-09 | 33030 | 7927.1 | 1 | 0.053329 | recorded |
+| ff_hot_passives_high | 1.7764e-08 | 47840 | 11482 | 1 | 0.050888 | recorded |
 
 ## ldo_ea_loop
 
-| Crossing | vout_v at 0.1 / 10 mA | vos_mv at 0.1 / 10 mA | vsd5_v at 0.1 / 10 mA | itail_ua at 0.1 / 10 mA | vsd7_v at 0.1 / 10 mA | Result |
-|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | 1.0001 / 0.99989 | 0.075694 / -0.068437 | 0.54563 / 0.54086 | 14.448 / 14.437 | 0.91998 / 0.69179 | pass |
-| ff_hot_low_vdd | 1.0005 / 0.99938 | 0.30393 / -0.37393 | 0.73012 / 0.72583 | 27.818 / 27.802 | 0.95981 / 0.61898 | pass |
-| tt_passives_high | 1.0002 / 0.99973 | 0.12785 / -0.1636 | 0.60955 / 0.60492 | 17.071 / 17.059 | 0.90292 / 0.61976 | pass |
-| tt_passives_low | 1.0003 / 0.99977 | 0.16898 / -0.13542 | 0.58679 / 0.58217 | 23.573 / 23.558 | 0.90097 / 0.61959 | pass |
-| ss_cold_passives_low | 1.0003 / 0.99994 | 0.14716 / -0.034741 | 0.28054 / 0.27582 | 19.117 / 19.098 | 0.65882 / 0.41856 | pass |
-| ff_hot_passives_high | 1.0004 / 0.99947 | 0.21564 / -0.32066 | 1.0053 / 1.0009 | 20.734 / 20.724 | 1.2273 / 0.8951 | pass |
+| Crossing | vout_v at 0.1 / 10 mA | vos_mv at 0.1 / 10 mA | vsd1_v at 0.1 / 10 mA | vsd5_v at 0.1 / 10 mA | itail_ua at 0.1 / 10 mA | vsd7_v at 0.1 / 10 mA | Result |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | 1.0001 / 0.99988 | 0.068294 / -0.07091 | 0.64005 / 0.63999 | 0.5443 / 0.53952 | 14.447 / 14.436 | 0.91912 / 0.69175 | pass |
+| ff_hot_low_vdd | 1.0004 / 0.9995 | 0.25038 / -0.2972 | 0.22507 / 0.22465 | 0.73462 / 0.73021 | 27.823 / 27.807 | 0.95818 / 0.61873 | pass |
+| tt_passives_high | 1.0002 / 0.99975 | 0.11814 / -0.15035 | 0.45426 / 0.45408 | 0.60926 / 0.60461 | 17.07 / 17.059 | 0.90183 / 0.61967 | pass |
+| tt_passives_low | 1.0002 / 0.9998 | 0.14488 / -0.12085 | 0.45511 / 0.45494 | 0.58761 / 0.58295 | 23.574 / 23.559 | 0.89961 / 0.61948 | pass |
+| ss_cold_passives_low | 1.0002 / 0.99993 | 0.12399 / -0.042106 | 0.64398 / 0.64392 | 0.27971 / 0.27497 | 19.116 / 19.097 | 0.65774 / 0.4185 | pass |
+| ff_hot_passives_high | 1.0004 / 0.99955 | 0.20722 / -0.2702 | 0.2205 / 0.22013 | 1.0078 / 1.0033 | 20.736 / 20.726 | 1.226 / 0.89493 | pass |
 
 ## ldo_ea_m6
 
 | Crossing | vg_mid_v | i7_ua | imbalance_na | units_needed | unit_w_um | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high_vdd | 1.1416 | 29.244 | -15.259 | 4.005 | 8.2756 | recorded |
-| ff_hot_low_vdd | 0.90814 | 55.75 | 35.657 | 4.0007 | 8.253 | recorded |
-| tt_passives_high | 1.0361 | 34.364 | 25.973 | 4 | 8.25 | recorded |
-| tt_passives_low | 1.0371 | 47.497 | -56.246 | 4.008 | 8.2873 | recorded |
-| ss_cold_passives_low | 1.1586 | 38.889 | -230.01 | 4.027 | 8.3786 | recorded |
-| ff_hot_passives_high | 0.88637 | 41.531 | 60.6 | 3.9971 | 8.2355 | recorded |
+| ss_cold_high_vdd | 1.142 | 29.244 | 0.8519 | 3.9946 | 8.2091 | recorded |
+| ff_hot_low_vdd | 0.90905 | 55.748 | 30.328 | 3.9928 | 8.1928 | recorded |
+| tt_passives_high | 1.0367 | 34.363 | 30.159 | 3.9913 | 8.183 | recorded |
+| tt_passives_low | 1.0379 | 47.496 | -50.581 | 3.999 | 8.2426 | recorded |
+| ss_cold_passives_low | 1.1592 | 38.888 | -202.49 | 4.0154 | 8.3628 | recorded |
+| ff_hot_passives_high | 0.88707 | 41.53 | 45.36 | 3.9907 | 8.1746 | recorded |
 
 ## ldo_pass_dc
 
@@ -129,13 +143,13 @@ All 46 results pass or are recorded.
 
 | Crossing | pm_deg at 0.1 / 10 mA | ugf_hz at 0.1 / 10 mA | vout_op_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 97.378 / 103.03 | 2.2172e+06 / 1.8807e+06 | 1.0001 / 0.99988 | pass |
-| ff_hot_low_vdd | 83.343 / 96.693 | 2.6223e+06 / 2.3206e+06 | 1.0005 / 0.99934 | pass |
+| ss_cold_high_vdd | 102.62 / 107.91 | 2.361e+06 / 1.9788e+06 | 1.0001 / 0.99988 | pass |
+| ff_hot_low_vdd | 89.983 / 103.88 | 2.9672e+06 / 2.6146e+06 | 1.0004 / 0.99949 | pass |
 
 ## startup
 
 | Crossing | settle_us at 0.1 / 10 mA | ibias_ua at 0.1 / 10 mA | vpeak_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 8.1418 / 8.1414 | 3.7214 / 3.7188 | 1.0887 / 1.0575 | pass |
-| ff_hot_low_vdd | 8.1168 / 8.1079 | 7.0544 / 7.0507 | 1.0702 / 1.0408 | pass |
+| ss_cold_high_vdd | 9.0829 / 9.3547 | 3.7214 / 3.7188 | 1.0084 / 1.0078 | pass |
+| ff_hot_low_vdd | 8.0482 / 8.3033 | 7.0544 / 7.0507 | 1.0144 / 1.0108 | pass |
 

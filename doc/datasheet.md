@@ -46,20 +46,20 @@ The output error is taken over 30 fixed-seed mismatch samples at each corner. It
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | 0.1 mA | 1.0002 | 1.0002 | 1.0005 | V | 0.985 to 1.015 | dc | extracted |
-| Output voltage | 10 mA | 0.9995 | 0.9997 | 0.9999 | V | 0.985 to 1.015 | dc | extracted |
-| Output error, mean | 0.1 mA, 30 samples | 0.05 | 0.10 | 0.36 | mV |  | dc | extracted |
-| Output error, 3 sigma | 0.1 mA, 30 samples | 6.59 | 6.59 | 6.68 | mV |  | dc | extracted |
-| Output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 6.69 | 6.69 | 7.04 | mV | at most 15, at most 8 (stretch) | dc | extracted |
-| Output error, mean | 10 mA, 30 samples | -0.64 | -0.40 | -0.25 | mV |  | dc | extracted |
-| Output error, 3 sigma | 10 mA, 30 samples | 6.58 | 6.58 | 6.66 | mV |  | dc | extracted |
-| Output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 6.89 | 6.98 | 7.30 | mV | at most 15, at most 8 (stretch) | dc | extracted |
-| Systematic input offset | 0.1 mA | 0.108 | 0.136 | 0.283 | mV | -1 to 1 | dc | extracted |
-| Systematic input offset | 10 mA | -0.310 | -0.161 | -0.068 | mV | -1 to 1 | dc | extracted |
-| Quiescent current | 0.1 mA | 68.2 | 90.5 | 124.0 | uA | at most 120 at tt | dc | extracted |
-| Load regulation | 0.1 to 10 mA | -0.987 | -0.498 | -0.294 | mV |  | dc | extracted |
-| Line regulation | vin 1.7 to 1.95 V, 0.1 mA | -0.24 | -0.16 | -0.04 | mV/V |  | line | extracted |
-| Line regulation | vin 1.7 to 1.95 V, 10 mA | -0.03 | 0.19 | 0.58 | mV/V |  | line | extracted |
+| Output voltage | 0.1 mA | 1.0002 | 1.0002 | 1.0004 | V | 0.985 to 1.015 | dc | extracted |
+| Output voltage | 10 mA | 0.9996 | 0.9998 | 0.9999 | V | 0.985 to 1.015 | dc | extracted |
+| Output error, mean | 0.1 mA, 30 samples | 0.42 | 0.47 | 0.66 | mV |  | dc | extracted |
+| Output error, 3 sigma | 0.1 mA, 30 samples | 4.48 | 4.48 | 4.49 | mV |  | dc | extracted |
+| Output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 4.91 | 4.94 | 5.14 | mV | at most 15, at most 8 (stretch) | dc | extracted |
+| Output error, mean | 10 mA, 30 samples | -0.14 | 0.02 | 0.13 | mV |  | dc | extracted |
+| Output error, 3 sigma | 10 mA, 30 samples | 4.47 | 4.47 | 4.49 | mV |  | dc | extracted |
+| Output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 4.49 | 4.49 | 4.63 | mV | at most 15, at most 8 (stretch) | dc | extracted |
+| Systematic input offset | 0.1 mA | 0.097 | 0.126 | 0.242 | mV | -1 to 1 | dc | extracted |
+| Systematic input offset | 10 mA | -0.235 | -0.141 | -0.071 | mV | -1 to 1 | dc | extracted |
+| Quiescent current | 0.1 mA | 71.9 | 94.7 | 128.6 | uA | at most 120 at tt | dc | extracted |
+| Load regulation | 0.1 to 10 mA | -0.792 | -0.445 | -0.278 | mV |  | dc | extracted |
+| Line regulation | vin 1.7 to 1.95 V, 0.1 mA | -0.20 | -0.08 | -0.04 | mV/V |  | line | extracted |
+| Line regulation | vin 1.7 to 1.95 V, 10 mA | -0.01 | 0.18 | 0.47 | mV/V |  | line | extracted |
 
 ### Loop
 
@@ -67,12 +67,12 @@ The loop is broken between vout and sns and measured by Tian's method. The gain 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin | 0.1 mA | 83.3 | 90.6 | 96.7 | deg | at least 45 | loop | extracted |
-| Unity-gain frequency | 0.1 mA | 2.07 | 2.37 | 2.73 | MHz |  | loop | extracted |
-| Gain margin | 0.1 mA | 11.0 | 12.4 | 13.9 | dB |  | loop | extracted |
-| Phase margin | 10 mA | 97.2 | 99.6 | 102.0 | deg | at least 45 | loop | extracted |
-| Unity-gain frequency | 10 mA | 1.76 | 2.04 | 2.42 | MHz |  | loop | extracted |
-| Gain margin | 10 mA | 13.6 | 14.0 | 14.5 | dB |  | loop | extracted |
+| Phase margin | 0.1 mA | 90.0 | 96.9 | 101.8 | deg | at least 45 | loop | extracted |
+| Unity-gain frequency | 0.1 mA | 2.19 | 2.56 | 3.11 | MHz |  | loop | extracted |
+| Gain margin | 0.1 mA | 10.7 | 12.1 | 13.7 | dB |  | loop | extracted |
+| Phase margin | 10 mA | 104.6 | 105.6 | 106.7 | deg | at least 45 | loop | extracted |
+| Unity-gain frequency | 10 mA | 1.84 | 2.19 | 2.74 | MHz |  | loop | extracted |
+| Gain margin | 10 mA | 13.2 | 13.3 | 13.3 | dB |  | loop | extracted |
 
 ### Supply rejection
 
@@ -80,9 +80,9 @@ PSRR is the ratio of v(vin) to v(vout) in an AC run on the supply.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| PSRR | 10 mA, 10 kHz | 63.9 | 65.0 | 65.0 | dB |  | psrr | extracted |
-| PSRR | 10 mA, 100 kHz | 44.0 | 45.4 | 46.8 | dB | at least 22 | psrr | extracted |
-| PSRR | 10 mA, 1 MHz | 24.7 | 25.4 | 26.3 | dB |  | psrr | extracted |
+| PSRR | 10 mA, 10 kHz | 64.6 | 65.7 | 65.7 | dB |  | psrr | extracted |
+| PSRR | 10 mA, 100 kHz | 44.5 | 46.0 | 47.9 | dB | at least 22 | psrr | extracted |
+| PSRR | 10 mA, 1 MHz | 26.4 | 27.2 | 28.5 | dB |  | psrr | extracted |
 
 ### Noise
 
@@ -90,10 +90,10 @@ Noise is a `.noise` estimate at vout with the reference path noiseless.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Output noise density | 0.1 mA, 100 kHz | 32.6 | 35.7 | 38.2 | nV/rtHz |  | noise | extracted |
-| Output noise | 0.1 mA, 10 kHz to 10 MHz | 86.9 | 99.2 | 113.6 | uVrms | at most 100 (stretch), missed at ff_hot | noise | extracted |
-| Output noise density | 10 mA, 100 kHz | 32.5 | 35.6 | 38.1 | nV/rtHz |  | noise | extracted |
-| Output noise | 10 mA, 10 kHz to 10 MHz | 73.7 | 83.8 | 95.8 | uVrms | at most 100 (stretch) | noise | extracted |
+| Output noise density | 0.1 mA, 100 kHz | 36.8 | 39.8 | 41.6 | nV/rtHz |  | noise | extracted |
+| Output noise | 0.1 mA, 10 kHz to 10 MHz | 77.3 | 86.4 | 96.0 | uVrms | at most 100 (stretch) | noise | extracted |
+| Output noise density | 10 mA, 100 kHz | 36.8 | 39.8 | 41.6 | nV/rtHz |  | noise | extracted |
+| Output noise | 10 mA, 10 kHz to 10 MHz | 67.0 | 74.8 | 82.7 | uVrms | at most 100 (stretch) | noise | extracted |
 
 ### Transients
 
@@ -101,10 +101,10 @@ The load current steps from 0.1 to 10 mA at 20 us and back at 40 us, with 1 us e
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Undershoot | 0.1 to 10 mA in 1 us | 31.1 | 38.4 | 47.0 | mV | at most 100 | step | extracted |
-| Overshoot | 10 to 0.1 mA in 1 us | 47.2 | 53.3 | 58.9 | mV | at most 100 | step | extracted |
-| Start-up time, within 2 % from t = 0 | 0.1 mA, 10 us supply ramp | 7.29 | 8.28 | 9.08 | us | at most 20 | startup | extracted |
-| Start-up time, within 2 % from t = 0 | 10 mA, 10 us supply ramp | 7.28 | 8.12 | 9.07 | us | at most 20 | startup | extracted |
+| Undershoot | 0.1 to 10 mA in 1 us | 28.4 | 33.8 | 39.5 | mV | at most 100 | step | extracted |
+| Overshoot | 10 to 0.1 mA in 1 us | 44.9 | 49.8 | 53.3 | mV | at most 100 | step | extracted |
+| Start-up time, within 2 % from t = 0 | 0.1 mA, 10 us supply ramp | 7.24 | 8.59 | 9.94 | us | at most 20 | startup | extracted |
+| Start-up time, within 2 % from t = 0 | 10 mA, 10 us supply ramp | 7.49 | 8.84 | 10.23 | us | at most 20 | startup | extracted |
 | Bias current after start-up | 0.1 mA | 3.59 | 5.04 | 7.23 | uA | at least 1 | startup | extracted |
 | Bias current after start-up | 10 mA | 3.58 | 5.03 | 7.23 | uA | at least 1 | startup | extracted |
 
@@ -114,7 +114,7 @@ ldo_ea is drawn in Magic by `layout/ldo_ea.tcl`. Its area is the figure ldo_ea.a
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Drawn area of ldo_ea |  |  | 6798.7 |  | um2 |  | ldo_ea | layout |
+| Drawn area of ldo_ea |  |  | 7125.7 |  | um2 |  | ldo_ea | layout |
 
 ## Typical curves
 
@@ -151,23 +151,27 @@ The error amplifier is the two-stage Miller amplifier of the reference lecture (
 | Pass-device gate voltage | 10 mA | 1.050 | 1.175 | 1.276 | V |  | dc | extracted |
 | Gate margin below 1.45 V | 10 mA | 0.174 | 0.275 | 0.400 | V |  | dc | extracted |
 | Source-drain voltage of M7 | 10 mA | 0.419 | 0.620 | 0.895 | V |  | dc | extracted |
-| Source-drain voltage of M5 (tail) | 0.1 mA | 0.303 | 0.605 | 0.984 | V |  | dc | extracted |
-| Source-drain voltage of M5 (tail) | 10 mA | 0.298 | 0.601 | 0.979 | V |  | dc | extracted |
-| Source-drain voltage of M1 | 0.1 mA | 0.173 | 0.447 | 0.666 | V |  | dc | extracted |
+| Source-drain voltage of M5 (tail) | 0.1 mA | 0.302 | 0.605 | 0.989 | V |  | dc | extracted |
+| Source-drain voltage of M5 (tail) | 10 mA | 0.297 | 0.601 | 0.984 | V |  | dc | extracted |
+| Source-drain voltage of M1 | 0.1 mA | 0.215 | 0.449 | 0.639 | V |  | dc | extracted |
 
 ### Width of M6
 
-The published zero-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp"), (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, asks for four M6 units equal to M4, because M7 has 32 PMOS units over the 16 of M5. The rule assumes square-law devices with infinite output resistance, while in rev-rail M6 and M7 drain at vg and M4 drains at one gate-source voltage. Each M6 unit is therefore 8.265 um wide, 0.2 % over the rule's 8.25 um, with every length and source resistor unchanged. The width was found by bisection in the ldo_ea_m6 block testbench at tt, at the vg of 1.0366 V that lies midway between the two loads. The systematic offset is 0.136 mV at 0.1 mA and -0.161 mV at 10 mA at tt. The spread between the loads is the change of vg divided by the amplifier's DC gain, so no width can remove it.
+The published zero-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp"), (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, asks for four M6 units equal to M4, because M7 has 32 PMOS units over the 16 of M5. The rule assumes square-law devices with infinite output resistance, while in rev-rail M6 and M7 drain at vg and M4 drains at one gate-source voltage. On the 1.2 um channel of the mirror group, M6 at the higher drain voltage carries more current than the rule expects, so each M6 finger is 8.21 um wide, 0.5 % under the rule's 8.25 um, with every length and source resistor unchanged. The width was found by bisection in the ldo_ea_m6 block testbench at tt, at the vg of 1.0372 V that lies midway between the two loads. The systematic offset is 0.126 mV at 0.1 mA and -0.141 mV at 10 mA at tt. The spread between the loads is the change of vg divided by the amplifier's DC gain, so no width can remove it.
 
 ### Mirror load
 
-The mirror is one 8.25/3.6 um nfet_01v8_lvt a side, each over its own 11.6 kOhm res_high_po source resistor, and every M6 unit is the same device over the same resistor. The low W/L and long length hold down the mirror's transconductance and mismatch. The degeneration lowers gm3 to 0.287 of gm1 at tt (42.1 against 146.7 uS a side), so the mirror gives 21.8 % of the output noise power at 100 kHz instead of 81 % in the first circuit, and the mismatch sigma of the offset fell from 1.42 to 1.09 mV. The drop on each resistor is 114 mV at tt, and the low threshold gives that gate voltage back, so M1 keeps 0.173 V of source-drain voltage at ff_hot against a budget of 0.15 V.
+The mirror is one nfet_01v8 of three 8.25/1.2 um fingers a side, each side over its own 11.6 kOhm res_high_po source resistor, and every M6 unit is the same device over the same resistor. The degeneration holds the mirror's effective transconductance near a third of gm1 (0.355 at tt), so the mirror's noise and its threshold mismatch reach the input reduced by that ratio. The first circuit's undegenerated mirror, with gm3 close to gm1, gave 81 % of the output noise power at 100 kHz.
 
-Each mirror device runs in moderate inversion, at a gm/Id of its own (before degeneration) of 14.1 /V at ss_cold, 10.1 /V at tt and 7.2 /V at ff_hot. These figures come from an operating-point run of the schematic at 0.1 mA that `doc/design_notes.md` records.
+The drop on each resistor (114 mV at tt, 149 mV at ff_hot) comes out of the source-drain voltage of M1, because the pair's drains sit at the mirror's gate. A long, narrow device would also spend its overdrive there: at 8.25/3.6 um the device ran at a gm/Id of 7.6 /V at ff_hot and left M1 79 mV. The short, wide fingers keep the device in moderate inversion, at a gm/Id of its own (before degeneration) of 24.6 /V at ss_cold, 20.1 /V at tt and 16.1 /V at ff_hot, which gives M1 back about 0.14 V. M1 keeps 0.215 V at ff_hot against a budget of 0.15 V. The gate area is that of the earlier 8.25/3.6 um device, 29.7 um2 a side. A larger area lowers the mirror's flicker noise but adds four times its capacitance on n1 through M6, which raised the integrated noise in every larger trial. The figures of this paragraph come from an operating-point run of the schematic at 0.1 mA that `doc/design_notes.md` records.
+
+### Bias filter
+
+The gates of M5 and M7 are fed from the bias diode through about 26 kOhm of res_high_po, and 42 pfet_01v8 capacitor units of 10/10 um hold vbp to vin. The capacitor goes to vin so that vbp follows the supply. It holds 20.0 pF at tt, 21.3 pF at ss_cold and 19.4 pF at ff_hot in the ldo_bias_filter block testbench, because the regular-threshold device is barely inverted at the bias's source-gate voltage (0.90 V at ff_hot). The filter holds the diode's noise off M5 and M7 above about 300 kHz, where the loop no longer suppresses the noise that M7 puts on vg.
 
 ### Input pair
 
-The input pair is four 90/0.17 um pfet_01v8 fingers a side, with the n-well tied to the common source (tail) to remove the body effect. A long PMOS would need 1.08 V of gate-source voltage at ss_cold and 2.5 uA, which on a 0.6 V input would leave M5 no headroom. The short device has a lower threshold, and 0.17 um instead of 0.15 um doubles the first-stage gain at the same gate area. M5 keeps 0.303 V at ss_cold and 0.1 mA against a budget of 0.25 V.
+The input pair is four 90/0.17 um pfet_01v8 fingers a side, with the n-well tied to the common source (tail) to remove the body effect. A long PMOS would need 1.08 V of gate-source voltage at ss_cold and 2.5 uA, which on a 0.6 V input would leave M5 no headroom. The short device has a lower threshold, and 0.17 um instead of 0.15 um doubles the first-stage gain at the same gate area. M5 keeps 0.302 V at ss_cold and 0.1 mA against a budget of 0.25 V.
 
 ### Pass device
 
@@ -175,7 +179,7 @@ ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The l
 
 ### Start-up
 
-The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls vbp to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The 24 PMOS capacitor units (about 17 pF) from vbp to vin filter the bias noise, but they hold vbp at vin while the supply ramps, and they added about 0.8 us of start-up time at ss_cold. The start-up time is at most 9.08 us at 0.1 mA and 9.07 us at 10 mA over the corners, against a limit of 20 us.
+The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls the diode node to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The bias filter holds vbp at vin while the supply ramps and charges through its resistor, which adds about 1 us of start-up time at ss_cold. The start-up time is at most 9.94 us at 0.1 mA and 10.23 us at 10 mA over the corners, against a limit of 20 us.
 
 ## Behavioural model
 
@@ -196,16 +200,16 @@ The EKV law matters because the follower runs in weak inversion at 0.1 mA, where
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Undershoot error, model against transistors | 0.1 to 10 mA in 1 us | -7.65 | -7.65 | -4.77 | % | -20 to 20 | model | extracted |
-| Undershoot, Verilog-A model | 0.1 to 10 mA in 1 us | 29.61 | 35.44 | 44.24 | mV |  | model | model, fitted to the extracted blocks |
-| Overshoot, Verilog-A model | 10 to 0.1 mA in 1 us | 46.47 | 52.75 | 59.81 | mV |  | model | model, fitted to the extracted blocks |
-| PSRR, Verilog-A model | 10 mA, 100 kHz | 43.94 | 45.22 | 46.34 | dB |  | model | model, fitted to the extracted blocks |
-| Undershoot, transistors | 0.1 to 10 mA in 1 us | 31.09 | 38.38 | 46.97 | mV |  | model | extracted |
-| Overshoot, transistors | 10 to 0.1 mA in 1 us | 47.20 | 53.29 | 58.86 | mV |  | model | extracted |
-| PSRR, transistors | 10 mA, 100 kHz | 44.02 | 45.36 | 46.79 | dB |  | model | extracted |
+| Undershoot error, model against transistors | 0.1 to 10 mA in 1 us | -6.78 | -3.48 | -2.50 | % | -20 to 20 | model | extracted |
+| Undershoot, Verilog-A model | 0.1 to 10 mA in 1 us | 27.73 | 32.66 | 36.84 | mV |  | model | model, fitted to the extracted blocks |
+| Overshoot, Verilog-A model | 10 to 0.1 mA in 1 us | 43.96 | 48.90 | 52.55 | mV |  | model | model, fitted to the extracted blocks |
+| PSRR, Verilog-A model | 10 mA, 100 kHz | 44.48 | 45.97 | 47.84 | dB |  | model | model, fitted to the extracted blocks |
+| Undershoot, transistors | 0.1 to 10 mA in 1 us | 28.44 | 33.83 | 39.51 | mV |  | model | extracted |
+| Overshoot, transistors | 10 to 0.1 mA in 1 us | 44.93 | 49.82 | 53.26 | mV |  | model | extracted |
+| PSRR, transistors | 10 mA, 100 kHz | 44.47 | 46.00 | 47.90 | dB |  | model | extracted |
 | Worst gate-voltage miss of the fitted pass-device law | 0.1 to 10 mA | 1.88 | 1.91 | 2.23 | mV |  | model | extracted |
 
-The model's undershoot is 5 to 8 % under the transistors' at every corner. The two waveforms part in the first 35 ns of the rising edge and agree within 0.9 mV from 60 ns after it. The supply paths are fitted at 100 kHz alone, so the model's rejection away from that frequency is approximate.
+The model's undershoot is 2.5 to 6.8 % under the transistors' at every corner. At tt the two waveforms part in the first 35 ns of the rising edge and agree within 0.8 mV from 60 ns after it. The supply paths are fitted at 100 kHz alone, so the model's rejection away from that frequency is approximate.
 
 ### Load bursts
 
@@ -217,13 +221,13 @@ The undershoot of a rising edge is vout at the start of the edge less the lowest
 |---|---|---|---|
 | Seed | 1 | 2 | 3 |
 | Load edges, rising / falling | 330 / 350 | 337 / 321 | 311 / 325 |
-| Worst undershoot | 44.7 mV at 2013.2 us | 36.2 mV at 4612.4 us | 48.5 mV at 2895.1 us |
-| Undershoot, mean ± sigma, every rising edge | 16.6 ± 13.2 mV | 12.6 ± 10.1 mV | 19.5 ± 16.7 mV |
-| Undershoot, mean ± sigma, 0.1 to 10 mA edges | 36.4 ± 1.9 mV, 44 edges | 29.7 ± 0.7 mV, 30 edges | 44.4 ± 0.7 mV, 54 edges |
-| Worst overshoot | 56.0 mV at 778.2 us | 50.2 mV at 1271.5 us | 61.8 mV at 3959.6 us |
-| Overshoot, mean ± sigma, every falling edge | 21.6 ± 19.4 mV | 19.3 ± 17.5 mV | 24.0 ± 21.5 mV |
-| Overshoot, mean ± sigma, 10 to 0.1 mA edges | 53.0 ± 0.7 mV, 44 edges | 46.8 ± 0.8 mV, 53 edges | 60.2 ± 0.5 mV, 38 edges |
-| Worst excursion of vout from 1.0 V | +52.5 mV at 746.2 us | +46.4 mV at 3731.9 us | +59.3 mV at 650.9 us |
+| Worst undershoot | 41.8 mV at 2013.2 us | 34.7 mV at 4612.4 us | 42.2 mV at 2895.1 us |
+| Undershoot, mean ± sigma, every rising edge | 15.3 ± 12.1 mV | 11.9 ± 9.5 mV | 16.6 ± 14.0 mV |
+| Undershoot, mean ± sigma, 0.1 to 10 mA edges | 33.5 ± 1.9 mV, 44 edges | 27.9 ± 0.8 mV, 30 edges | 37.1 ± 0.8 mV, 54 edges |
+| Worst overshoot | 52.2 mV at 778.2 us | 47.8 mV at 1271.5 us | 54.2 mV at 3959.6 us |
+| Overshoot, mean ± sigma, every falling edge | 20.1 ± 17.9 mV | 18.4 ± 16.5 mV | 21.0 ± 18.9 mV |
+| Overshoot, mean ± sigma, 10 to 0.1 mA edges | 49.2 ± 0.7 mV, 44 edges | 44.3 ± 0.8 mV, 53 edges | 52.8 ± 0.5 mV, 38 edges |
+| Worst excursion of vout from 1.0 V | +48.7 mV at 746.2 us | +43.9 mV at 3731.9 us | +52.1 mV at 348.4 us |
 | Run | `build/bursts/tt/model` | `build/bursts/ss_cold/model` | `build/bursts/ff_hot/model` |
 
 ![bursts](datasheet/bursts.png)
@@ -268,16 +272,16 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 
 `make datasheet` runs the three sign-off corners only. The crossings, which pair slow devices with the high supply, fast devices with the low supply, and each passive corner with the other device corners, are run by `make crossings` and reported in `doc/crossings.md`. Its summary at the time of this datasheet is as follows.
 
-All 46 results pass or are recorded.
+All 52 results pass or are recorded.
 
-| Crossing | ldo_bias_dc | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
-| ff_hot_low_vdd | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
-| tt_passives_high | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| tt_passives_low | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| ss_cold_passives_low | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| ff_hot_passives_high | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| Crossing | ldo_bias_dc | ldo_bias_filter | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | pass | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
+| ff_hot_low_vdd | pass | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
+| tt_passives_high | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| tt_passives_low | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| ss_cold_passives_low | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| ff_hot_passives_high | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
 
 ### Stretch rows
 
@@ -286,7 +290,7 @@ The stretch rows of the specification gate nothing. Their status in these runs i
 | Row | About | Limit | Status |
 |---|---|---|---|
 | output_error_8mv | Output error, \|mean\| + 3 sigma, stretch | at most 8 mV | met at every corner |
-| noise | Output noise 10 kHz to 10 MHz, reference noiseless, .noise estimate | at most 100 uVrms | missed at ff_hot, 0.1 mA, 10 kHz to 10 MHz (113.6 uVrms) |
+| noise | Output noise 10 kHz to 10 MHz, reference noiseless, .noise estimate | at most 100 uVrms | met at every corner |
 
 ### Pending items
 
@@ -294,6 +298,11 @@ The following items stood in `signoff/pending` when this datasheet was made.
 
 | Item | Reason |
 |---|---|
-| `stretch_noise` | stretch row noise missed at ff_hot and 0.1 mA after three recorded attempts (it gates nothing): 113.6 / 95.8 uVrms at ff_hot, 99.2 / 83.8 at tt, 86.9 / 73.7 at ss_cold (0.1 / 10 mA) against 100 uVrms, a .noise estimate with ldo_ea extracted; above 1 MHz the divider, the bias and M7 set the noise that the loop no longer suppresses |
+| `ldo_trim` | the trim selector, its layout and its configuration signoff/ldo_trim.toml (the locked phase_margin row) are not built yet |
+| `ldo_div_layout` | the drawn divider with its trim section and its configuration signoff/ldo_div.toml (the locked output_error row) are not built yet |
+| `trim_bench` | the command bench trim and its rows (trimmed error, step and range) are not built yet |
+| `trim_layout_faults` | the layout faults of ldo_div and ldo_trim, each to be caught by lvs, are not built yet |
+| `ldo_en` | the power-down block, the pin en and the enable bench with its rows (shutdown current, vout with en low, enable start-up) are not built yet |
+| `enable_fault` | the circuit fault of the power-down path, to be caught by an enable row, is not built yet |
 
 Wire resistance inside ldo_ea is not simulated. `doc/design_notes.md` gives a hand estimate of each strap and the offset that it could cause, which no run checks.

@@ -94,13 +94,17 @@ The error amplifier is the two-stage Miller amplifier of the reference lecture (
 
 ### Width of M6
 
-The published zero-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp"), (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, asks for four M6 units equal to M4, because M7 has 32 PMOS units over the 16 of M5. The rule assumes square-law devices with infinite output resistance, while in rev-rail M6 and M7 drain at vg and M4 drains at one gate-source voltage. Each M6 unit is therefore 8.265 um wide, 0.2 % over the rule's 8.25 um, with every length and source resistor unchanged. The width was found by bisection in the ldo_ea_m6 block testbench at tt, at the vg of 1.0366 V that lies midway between the two loads. The systematic offset is {{value:vos_100u:typ}} at 0.1 mA and {{value:vos_10m:typ}} at 10 mA at tt. The spread between the loads is the change of vg divided by the amplifier's DC gain, so no width can remove it.
+The published zero-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp"), (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, asks for four M6 units equal to M4, because M7 has 32 PMOS units over the 16 of M5. The rule assumes square-law devices with infinite output resistance, while in rev-rail M6 and M7 drain at vg and M4 drains at one gate-source voltage. On the 1.2 um channel of the mirror group, M6 at the higher drain voltage carries more current than the rule expects, so each M6 finger is 8.21 um wide, 0.5 % under the rule's 8.25 um, with every length and source resistor unchanged. The width was found by bisection in the ldo_ea_m6 block testbench at tt, at the vg of 1.0372 V that lies midway between the two loads. The systematic offset is {{value:vos_100u:typ}} at 0.1 mA and {{value:vos_10m:typ}} at 10 mA at tt. The spread between the loads is the change of vg divided by the amplifier's DC gain, so no width can remove it.
 
 ### Mirror load
 
-The mirror is one 8.25/3.6 um nfet_01v8_lvt a side, each over its own 11.6 kOhm res_high_po source resistor, and every M6 unit is the same device over the same resistor. The low W/L and long length hold down the mirror's transconductance and mismatch. The degeneration lowers gm3 to 0.287 of gm1 at tt (42.1 against 146.7 uS a side), so the mirror gives 21.8 % of the output noise power at 100 kHz instead of 81 % in the first circuit, and the mismatch sigma of the offset fell from 1.42 to 1.09 mV. The drop on each resistor is 114 mV at tt, and the low threshold gives that gate voltage back, so M1 keeps {{value:vsd1_100u:ff_hot}} of source-drain voltage at ff_hot against a budget of 0.15 V.
+The mirror is one nfet_01v8 of three 8.25/1.2 um fingers a side, each side over its own 11.6 kOhm res_high_po source resistor, and every M6 unit is the same device over the same resistor. The degeneration holds the mirror's effective transconductance near a third of gm1 (0.355 at tt), so the mirror's noise and its threshold mismatch reach the input reduced by that ratio. The first circuit's undegenerated mirror, with gm3 close to gm1, gave 81 % of the output noise power at 100 kHz.
 
-Each mirror device runs in moderate inversion, at a gm/Id of its own (before degeneration) of 14.1 /V at ss_cold, 10.1 /V at tt and 7.2 /V at ff_hot. These figures come from an operating-point run of the schematic at 0.1 mA that `doc/design_notes.md` records.
+The drop on each resistor (114 mV at tt, 149 mV at ff_hot) comes out of the source-drain voltage of M1, because the pair's drains sit at the mirror's gate. A long, narrow device would also spend its overdrive there: at 8.25/3.6 um the device ran at a gm/Id of 7.6 /V at ff_hot and left M1 79 mV. The short, wide fingers keep the device in moderate inversion, at a gm/Id of its own (before degeneration) of 24.6 /V at ss_cold, 20.1 /V at tt and 16.1 /V at ff_hot, which gives M1 back about 0.14 V. M1 keeps {{value:vsd1_100u:ff_hot}} at ff_hot against a budget of 0.15 V. The gate area is that of the earlier 8.25/3.6 um device, 29.7 um2 a side. A larger area lowers the mirror's flicker noise but adds four times its capacitance on n1 through M6, which raised the integrated noise in every larger trial. The figures of this paragraph come from an operating-point run of the schematic at 0.1 mA that `doc/design_notes.md` records.
+
+### Bias filter
+
+The gates of M5 and M7 are fed from the bias diode through about 26 kOhm of res_high_po, and 42 pfet_01v8 capacitor units of 10/10 um hold vbp to vin. The capacitor goes to vin so that vbp follows the supply. It holds 20.0 pF at tt, 21.3 pF at ss_cold and 19.4 pF at ff_hot in the ldo_bias_filter block testbench, because the regular-threshold device is barely inverted at the bias's source-gate voltage (0.90 V at ff_hot). The filter holds the diode's noise off M5 and M7 above about 300 kHz, where the loop no longer suppresses the noise that M7 puts on vg.
 
 ### Input pair
 
@@ -112,7 +116,7 @@ ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The l
 
 ### Start-up
 
-The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls vbp to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The 24 PMOS capacitor units (about 17 pF) from vbp to vin filter the bias noise, but they hold vbp at vin while the supply ramps, and they added about 0.8 us of start-up time at ss_cold. The start-up time is at most {{value:settle_100u:max}} at 0.1 mA and {{value:settle_10m:max}} at 10 mA over the corners, against a limit of 20 us.
+The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls the diode node to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The bias filter holds vbp at vin while the supply ramps and charges through its resistor, which adds about 1 us of start-up time at ss_cold. The start-up time is at most {{value:settle_100u:max}} at 0.1 mA and {{value:settle_10m:max}} at 10 mA over the corners, against a limit of 20 us.
 
 ## Behavioural model
 
@@ -133,7 +137,7 @@ The EKV law matters because the follower runs in weak inversion at 0.1 mA, where
 
 {{table:electrical:model}}
 
-The model's undershoot is 5 to 8 % under the transistors' at every corner. The two waveforms part in the first 35 ns of the rising edge and agree within 0.9 mV from 60 ns after it. The supply paths are fitted at 100 kHz alone, so the model's rejection away from that frequency is approximate.
+The model's undershoot is 2.5 to 6.8 % under the transistors' at every corner. At tt the two waveforms part in the first 35 ns of the rising edge and agree within 0.8 mV from 60 ns after it. The supply paths are fitted at 100 kHz alone, so the model's rejection away from that frequency is approximate.
 
 ### Load bursts
 

@@ -4,30 +4,32 @@ Each entry is a design failure met while building the circuit, with its cause an
 
 ## Offset correction of M6
 
-The published zero-systematic-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp") gives (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, with equal lengths in each mirror group. With M7 at 32 PMOS units over 16 units in M5, and M4 one 8.25/3.6 device over its own 11.6 kOhm source resistor, the rule asks for four M6 units equal to M4, each with an equal resistor. The rule assumes square-law devices with infinite output resistance. In rev-rail M6 drains at vg while M4 drains at one gate-source voltage, and M7 drains at vg while M5 drains at the tail.
+The published zero-systematic-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp") gives (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, with equal lengths in each mirror group. With M7 at 32 PMOS units over 16 units in M5, and M4 one three-finger 8.25/1.2 um device over its own 11.6 kOhm source resistor, the rule asks for four M6 units equal to M4, each with an equal resistor. The rule assumes square-law devices with infinite output resistance. In rev-rail M6 drains at vg while M4 drains at one gate-source voltage, and M7 drains at vg while M5 drains at the tail.
 
-The correction keeps every length and every resistor equal and changes only the width of each M6 unit. It was found in `ldo_ea_m6` at tt:
+The correction keeps every length and every resistor equal and changes only the finger width of each M6 unit. It was found in `ldo_ea_m6` at tt:
 
-1. A DC sweep of ldo_pass with vout held at 1.0 V and the divider attached gives vg = 0.8975 V at 0.1 mA and 1.1756 V at 10 mA, so the balance point is vg = 1.0366 V.
-2. The amplifier is held with both inputs at 0.6 V and vg forced to 1.0366 V. By symmetry n1 then sits at the drain voltage of M3 (the bench prints their difference, under 1e-8 mV).
-3. The summed device currents are I7 = 39.68 uA and, with the rule's width, I6 = 39.64 uA, so M6 is 0.09 % too weak.
-4. A 14-step bisection on a replica of four trial units, each over its own resistor, gives 8.2669 um, which is rounded to the 5 nm grid (8.265 um).
+1. A DC sweep of ldo_pass with vout held at 1.0 V and the divider attached gives vg = 0.8988 V at 0.1 mA and 1.1757 V at 10 mA, so the balance point is vg = 1.0372 V.
+2. The amplifier is held with both inputs at 0.6 V and vg forced to 1.0372 V. By symmetry n1 then sits at the drain voltage of M3 (the bench prints their difference, under 1e-8 mV).
+3. The summed device currents are I7 = 39.68 uA and, with the rule's width, I6 = 39.75 uA, so M6 is 0.18 % too strong. The short channel gives M6 at the higher drain voltage more current than M4.
+4. A 14-step bisection on a replica of four trial units, each over its own resistor, gives a finger width of 8.2096 um, which is rounded to the layout grid (8.21 um).
 
-The corrected width is 0.2 % over the rule's 8.25 um. The same bench gives 8.329 um at ss_cold and 8.268 um at ff_hot. The systematic offset vos_mv = v(fb) - v(vref pin) from the dc testbench (`signoff sim signoff/ldo.toml dc --schematic --samples 0`) is as follows. The rule's columns come from a copy of ldo_ea with 8.25 um M6 units.
+The corrected width is 0.5 % under the rule's 8.25 um. The same bench gives 8.279 um at ss_cold and 8.224 um at ff_hot. The systematic offset vos_mv = v(fb) - v(vref pin) from the dc testbench (`signoff sim signoff/ldo.toml dc --schematic --samples 0`) is as follows. The rule's columns come from a copy of ldo_ea with 8.25 um M6 fingers.
 
 | Corner | Rule, 0.1 mA | Rule, 10 mA | Corrected, 0.1 mA | Corrected, 10 mA |
 |---|---|---|---|---|
-| tt | +0.159 mV | -0.138 mV | +0.145 mV | -0.152 mV |
-| ss_cold | +0.121 mV | -0.055 mV | +0.114 mV | -0.062 mV |
-| ff_hot | +0.327 mV | -0.260 mV | +0.297 mV | -0.290 mV |
+| tt | +0.111 mV | -0.156 mV | +0.130 mV | -0.137 mV |
+| ss_cold | +0.089 mV | -0.079 mV | +0.100 mV | -0.068 mV |
+| ff_hot | +0.213 mV | -0.262 mV | +0.247 mV | -0.228 mV |
 
-The correction is small because the source resistors raise the output resistance of M4 and M6, so the drain-voltage difference between them matters far less than in the first circuit. That circuit had 12 undegenerated 4.125/3.6 units in M6, which were 1.3 % too strong at the rule's width and were narrowed to 4.08 um. The spread between the two loads (0.6 mV at ff_hot) is the change of vg between the loads divided by the amplifier's DC gain, so no width can remove it.
+The correction centres the two loads at tt. The spread between the loads (0.47 mV at ff_hot) is the change of vg between the loads divided by the amplifier's DC gain, so no width can remove it. The source resistors raise the output resistance of M4 and M6, so the drain-voltage difference between them matters far less than in the first circuit, which had 12 undegenerated 4.125/3.6 units in M6, 1.3 % too strong at the rule's width.
 
-## Mirror noise and source degeneration
+The low-threshold mirror that came before the present one (one 8.25/3.6 um nfet_01v8_lvt a side) needed 8.265 um, 0.2 % over the rule, and gave +0.145 / -0.152 mV at tt, +0.114 / -0.062 mV at ss_cold and +0.297 / -0.290 mV at ff_hot (0.1 / 10 mA, schematic).
 
-At tt and 0.1 mA the first circuit's mirror M3/M4 gave 81 % of the output noise power at 100 kHz, with gm3 = 68 uS against gm1 = 74 uS a side. The mirror is now one 8.25/3.6 low-threshold device a side (the same 29.7 um2 of gate) over an 11.6 kOhm res_high_po source resistor, and M6 has the same unit four times. The tail rose to 20 uA (16 units) and the second stage to 40 uA (32 units), and Cc rose to 4.5 pF to hold the unity-gain frequency. The quiescent current at tt rose from 70.7 to 90.5 uA, inside the 120 uA limit, and reaches 124 uA at ff_hot, where no limit applies. Each device's share of the output noise at 100 kHz, tt, 0.1 mA, from a `.noise` run with one point per summary, is given below in nV/rtHz at vout.
+## Mirror noise and source degeneration on the low-threshold mirror
 
-| Device | First circuit | Share | Now | Share |
+At tt and 0.1 mA the first circuit's mirror M3/M4 gave 81 % of the output noise power at 100 kHz, with gm3 = 68 uS against gm1 = 74 uS a side. The mirror then became one 8.25/3.6 nfet_01v8_lvt device a side (the same 29.7 um2 of gate) over an 11.6 kOhm res_high_po source resistor, and M6 has the same unit four times. The tail rose to 20 uA (16 units) and the second stage to 40 uA (32 units), and Cc rose to 4.5 pF to hold the unity-gain frequency. The quiescent current at tt rose from 70.7 to 90.5 uA, inside the 120 uA limit, and reaches 124 uA at ff_hot, where no limit applies. Each device's share of the output noise at 100 kHz, tt, 0.1 mA, from a `.noise` run with one point per summary, is given below in nV/rtHz at vout.
+
+| Device | First circuit | Share | Low-threshold mirror | Share |
 |---|---|---|---|---|
 | M4 | 53.5 (36.8 thermal, 38.8 flicker) | 43.8 % | 9.8 (9.3, 3.1) | 7.5 % |
 | M3 | 49.2 (33.9, 35.7) | 37.1 % | 7.5 (7.1, 2.4) | 4.4 % |
@@ -39,7 +41,7 @@ At tt and 0.1 mA the first circuit's mirror M3/M4 gave 81 % of the output noise 
 | ldo_bias | | 0.1 % | 6.4 | 3.2 % |
 | total | 80.8 | | 35.7 | |
 
-The mirror with its resistors now gives 21.8 % of the power at 100 kHz and the pair 32 %. The operating point, from an `op` run of the whole regulator on the schematic at 0.1 mA, is given below. The gm/Id of M3 is that of the device alone, which places it in moderate inversion, and gm3 is the degenerated value gm3 / (1 + (gm3 + gmb3) R).
+The mirror with its resistors gave 21.8 % of the power at 100 kHz and the pair 32 %. The operating point, from an `op` run of the whole regulator on the schematic at 0.1 mA, is given below. The gm/Id of M3 is that of the device alone, which places it in moderate inversion, and gm3 is the degenerated value gm3 / (1 + (gm3 + gmb3) R).
 
 | Corner | gm1 a side | gm/Id of M3 | gm3 degenerated | gm3 / gm1 | Drop on R | Vsd1 |
 |---|---|---|---|---|---|---|
@@ -47,9 +49,9 @@ The mirror with its resistors now gives 21.8 % of the power at 100 kHz and the p
 | ss_cold | 131.0 uS | 14.1 /V | 39.4 uS | 0.301 | 88 mV | 0.671 V |
 | ff_hot | 176.8 uS | 7.2 /V | 45.3 uS | 0.256 | 149 mV | 0.180 V |
 
-The drop on the resistors is the bias current times a res_high_po ratio, so it is PTAT and does not follow the resistor corner. The low-threshold devices give back about the gate voltage that the drop takes, which keeps Vsd1 above the 0.15 V budget at ff_hot. The mirror's threshold mismatch now reaches the input through a gm ratio of 0.29, and the mismatch sigma of vos_mv at tt fell from 1.42 to 1.09 mV (30 samples, `signoff sim signoff/ldo.toml dc`).
+The drop on the resistors is the bias current times a res_high_po ratio, so it is PTAT and does not follow the resistor corner. The low-threshold devices give back about the gate voltage that the drop takes, which keeps Vsd1 above the 0.15 V budget at ff_hot. The mirror's threshold mismatch then reached the input through a gm ratio of 0.29, and the mismatch sigma of vos_mv at tt fell from 1.42 to 1.09 mV (30 samples, `signoff sim signoff/ldo.toml dc`).
 
-Three attempts were made at the 100 uVrms noise stretch row. The integrated figures below are from the noise testbench on the schematic (10 kHz to 10 MHz, 0.1 / 10 mA).
+Three attempts were made at the 100 uVrms noise stretch row on that circuit. The integrated figures below are from the noise testbench on the schematic (10 kHz to 10 MHz, 0.1 / 10 mA).
 
 | Attempt | Change | tt | ff_hot | Result |
 |---|---|---|---|---|
@@ -57,7 +59,81 @@ Three attempts were made at the 100 uVrms noise stretch row. The integrated figu
 | 2 | tail 15 uA, low-threshold mirror over 15.7 kOhm, Rz 13.7 kOhm, 12 capacitor units (about 10 pF) from vbp to vin | 125 / 104 uVrms | 146 / 120 uVrms | Before the vbp filter was added, the bias noise that M7 puts on vg gave 72 % of the density at 2 MHz and 214 uVrms at tt, because the degenerated M6 holds vg less firmly. |
 | 3 | tail 20 uA, second stage 40 uA, 11.6 kOhm resistors, Cc 4.5 pF, 24 capacitor units (about 17 pF) from vbp to vin | 96.6 / 82.3 uVrms | 111.1 / 94.2 uVrms | ss_cold gives 84.4 / 72.2 uVrms. Only ff_hot at 0.1 mA misses. With ldo_ea extracted, `signoff run signoff/ldo.toml` gives 99.2 / 83.8 at tt, 86.9 / 73.7 at ss_cold and 113.6 / 95.8 uVrms at ff_hot. |
 
-The third attempt is the circuit as built. Above 1 MHz, where the loop gain has fallen, the noise that reaches vout is set by the divider (28 % at 2 MHz, ff_hot), the bias (21 %), M7 (11 %) and the pair (17 %). The mirror gives under 13 % there. A smaller divider (48 kOhm now, 40 kOhm at the bottom of its budget) would take a few percent more, at the cost of quiescent current. It was not among the three attempts, and the remaining miss of 11 % at ff_hot and 0.1 mA stays in `signoff/pending`.
+The third attempt was the low-threshold circuit as first signed off. Above 1 MHz, where the loop gain has fallen, the noise that reaches vout is set by the divider (28 % at 2 MHz, ff_hot), the bias (21 %), M7 (11 %) and the pair (17 %). The mirror gives under 13 % there. A smaller divider (48 kOhm now, 40 kOhm at the bottom of its budget) would take a few percent more, at the cost of quiescent current. It was not among those three attempts, and the miss of 11 % at ff_hot and 0.1 mA stood in `signoff/pending` until the mirror moved to nfet_01v8.
+
+## Mirror on nfet_01v8
+
+The low-threshold devices of the mirror, the sink and the vbp filter need an extra implant mask, so the mirror and sink moved to nfet_01v8 and the filter to pfet_01v8. With nfet_01v8 swapped in and nothing else changed, the 8.25/3.6 um mirror device ran at a gm/Id of 7.6 /V at ff_hot and 0.1 mA, the mirror's gate rose from 0.79 to 0.91 V, Vsd1 fell to 79 mV against the 0.15 V budget, and the systematic offset rose to 0.94 mV (schematic, with 24 pfet_01v8 filter units).
+
+Vgs3 + I R is about Vt3 + I/gm3 + I/gm3,eff. The last term is fixed by the noise ratio gm3,eff/gm1, so the headroom has to come from I/gm3 of the device alone, which falls towards n kT/q as the device moves into weak inversion. Shorter and wider devices give that back. Larger gate area lowers the mirror's flicker noise, but M6 carries four times the mirror's gate on n1, and the integrated noise rose in every larger trial. The trials below are from the whole regulator on the schematic at 0.1 mA, with the final bias, divider and compensation and the rule's M6 width (op and `.noise` runs, 10 kHz to 10 MHz).
+
+| Unit of M3, M4 and each M6 | Gate area a side | Vsd1 at ff_hot | gm3,eff / gm1 at ff_hot | Noise at tt | Noise at ff_hot |
+|---|---|---|---|---|---|
+| 3 x 8.25/1.2 um | 29.7 um2 | 0.221 V | 0.332 | 84.3 uVrms | 93.9 uVrms |
+| 4 x 8.25/1.2 um | 39.6 um2 | 0.237 V | 0.335 | 85.4 uVrms | 94.9 uVrms |
+| 3 x 11/1.6 um | 52.8 um2 | 0.232 V | 0.332 | 87.9 uVrms | 97.5 uVrms |
+| 3 x 8.25/1.8 um | 44.6 um2 | 0.212 V | 0.325 | 87.2 uVrms | 97.0 uVrms |
+| 3 x 8.25/2.4 um | 59.4 um2 | 0.199 V | 0.318 | 91.3 uVrms | 101.1 uVrms |
+
+Earlier trials with the first filter of 24 pfet_01v8 units and the 48 kOhm divider showed the same trend more strongly. A 33/3.6 um device a side gave Vsd1 = 0.197 V but 120 and 132 uVrms at tt and ff_hot, and 50/3.6 um gave 140 and 150 uVrms. The mirror is three 8.25/1.2 um fingers a side, the same 29.7 um2 of gate as the low-threshold device, and the resistors are unchanged. The operating point, from an `op` run of the whole regulator on the schematic at 0.1 mA, is given below. gm/Id is that of M3 alone, and gm3,eff is gm3 / (1 + (gm3 + gmb3) R).
+
+| Corner | Circuit | gm/Id of M3 | gm3,eff / gm1 | Drop on R | Vsd1 |
+|---|---|---|---|---|---|
+| tt | low-threshold, 8.25/3.6 | 10.1 /V | 0.287 | 114 mV | 0.453 V |
+| tt | nfet_01v8, 8.25/3.6 | 10.6 /V | 0.287 | 114 mV | 0.346 V |
+| tt | nfet_01v8, 3 x 8.25/1.2 | 20.1 /V | 0.355 | 114 mV | 0.455 V |
+| ss_cold | low-threshold, 8.25/3.6 | 14.1 /V | 0.301 | 88 mV | 0.671 V |
+| ss_cold | nfet_01v8, 8.25/3.6 | 14.5 /V | 0.298 | 88 mV | 0.563 V |
+| ss_cold | nfet_01v8, 3 x 8.25/1.2 | 24.6 /V | 0.355 | 88 mV | 0.644 V |
+| ff_hot | low-threshold, 8.25/3.6 | 7.2 /V | 0.256 | 149 mV | 0.180 V |
+| ff_hot | nfet_01v8, 8.25/3.6 | 7.6 /V | 0.259 | 148 mV | 0.080 V |
+| ff_hot | nfet_01v8, 3 x 8.25/1.2 | 16.1 /V | 0.332 | 149 mV | 0.221 V |
+
+At the fast low-supply crossing (ff devices, 105 C, 1.7 V) the new mirror gives Vsd1 = 0.225 V and gm3,eff/gm1 = 0.339. The ratio rises from about 0.29 to 0.35 because the device's own gm rises faster than the degeneration can hold, which is still well inside the half of gm1 that the noise budget allows.
+
+Each device's share of the output noise at 100 kHz, tt, 0.1 mA, from a `.noise` run with one point per summary on the schematic, is given below in nV/rtHz at vout. The low-threshold column is the record above.
+
+| Device | Low-threshold mirror | Share | nfet_01v8 mirror | Share |
+|---|---|---|---|---|
+| M4 | 9.8 (9.3 thermal, 3.1 flicker) | 7.5 % | 17.4 (8.0, 15.4) | 19.0 % |
+| M3 | 7.5 (7.1, 2.4) | 4.4 % | 14.0 (6.5, 12.5) | 12.4 % |
+| M4 source resistor | 8.9 | 6.2 % | 11.1 | 7.7 % |
+| M3 source resistor | 6.8 | 3.7 % | 8.9 | 5.0 % |
+| M1 | 14.3 (12.3, 7.1) | 16.0 % | 14.3 (12.3, 7.1) | 12.8 % |
+| M2 | 14.3 (12.3, 7.1) | 16.0 % | 14.3 (12.3, 7.1) | 12.8 % |
+| divider | 23.0 | 41.4 % | 21.0 | 27.7 % |
+| ldo_bias | 6.4 | 3.2 % | 4.8 | 1.5 % |
+| total | 35.7 | | 39.8 | |
+
+The density at 100 kHz rose by 12 %, because the short nfet_01v8 channel has far more flicker noise than the long low-threshold one, and the mirror with its resistors now gives 44 % of the power there. The integrated row is set above 1 MHz, where the mirror gives little, so the trade was taken for the lower capacitance on n1.
+
+## Bias filter on pfet_01v8
+
+The vbp filter was 24 pfet_01v8_lvt units of 10/10 um. A pfet_01v8 unit at the bias's source-gate voltage is barely inverted and gives 0.46 to 0.51 pF where the low-threshold unit gave 0.73 pF, so the filter is now 42 pfet_01v8 units, each a separate instance with its gate on vbp and its source, drain and body on vin. The `ldo_bias_filter` block testbench sets ldo_bias to its operating point at the end of a 30 us transient, moves a copy of the filter units to that vin and vbp, and measures its capacitance by an AC run at 100 kHz. The copy is used because the bias devices add 2.6 pF at vbp. The project's tests check that it equals the units in ldo_bias.
+
+| Corner | vsg | 24 pfet_01v8_lvt units | 42 pfet_01v8 units |
+|---|---|---|---|
+| tt | 1.018 V | 17.55 pF | 19.98 pF |
+| ss_cold | 1.132 V | 17.54 pF | 21.26 pF |
+| ff_hot | 0.895 V | 17.55 pF | 19.38 pF |
+
+At the crossings the filter holds 18.48 to 22.17 pF, the least at ff devices with high passives (`make crossings`). A cap_mim_m3_1 of 19 pF would take about 9500 um2 against the 4200 um2 of gate of the units. The filter alone changed start-up by -0.10 to +0.04 us (schematic, startup testbench).
+
+A resistor of about 26 kOhm (res_high_po, 1 x 75 um) now stands between the bias diode and vbp, so that the filter holds the diode's noise off M5 and M7 above about 300 kHz. It was the second of the noise attempts below. The kick device of the start-up branch pulls the diode node, and vbp follows through the resistor, which lengthened start-up at ss_cold from 8.90 to 9.89 us at 0.1 mA. A 51 kOhm resistor took 0.5 uVrms more off at ff_hot but 12.6 us at ss_cold, and was not kept.
+
+## Noise on the nfet_01v8 circuit
+
+Three new attempts were allowed at the 100 uVrms noise stretch row on this circuit. The figures below are from the noise testbench on the schematic (10 kHz to 10 MHz, 0.1 / 10 mA).
+
+| Attempt | Change | tt | ss_cold | ff_hot | Cost |
+|---|---|---|---|---|---|
+| base | mirror and filter as above, 48 kOhm divider | 88.8 / 77.3 uVrms | 79.1 / 69.0 uVrms | 99.4 / 86.1 uVrms | |
+| 1 | divider 40 kOhm, five 8.0 kOhm units, the bottom of its budget | 86.1 / 75.2 uVrms | 76.6 / 67.1 uVrms | 96.4 / 83.7 uVrms | iq at tt 90.5 to 94.7 uA |
+| 2 | 26 kOhm from the bias diode to vbp | 84.3 / 73.6 uVrms | 75.2 / 65.8 uVrms | 94.0 / 81.6 uVrms | start-up at ss_cold 8.9 to 9.9 us |
+
+After the second attempt, 86 of the 94 uVrms at ff_hot and 0.1 mA (schematic) arise above 1 MHz, where the loop gain has fallen. Over the whole band the divider gives 25 % of the power, the pair 19 %, the mirror with its resistors 19 %, M7 14 %, Rz 10 %, M6 with its resistors 8 % and the bias 2 %. A lower Rz was tried on the base circuit and raised the noise (8.9 kOhm gave 101.6 and 6.9 kOhm gave 104.6 uVrms at ff_hot), so it was not pursued.
+
+With ldo_ea extracted, the noise runs of `make datasheet` give 86.4 / 74.8 uVrms at tt, 77.3 / 67.0 uVrms at ss_cold and 96.0 / 82.7 uVrms at ff_hot, so the stretch row is met at every corner and both loads after two attempts, and no third was made.
 
 ## Amplifier
 
@@ -69,11 +145,11 @@ The third attempt is the circuit as built. Above 1 MHz, where the loop gain has 
 ## Bias
 
 - **Long start-up PMOS refused by the model at ss.** A pfet_01v8 of w = 0.42 um at l = 20 um fails the BSIM4 parameter check at ss ("Pclm is not positive"), and the ss_cold run stops. At l = 16 um the model clamps A2 and warns. The pull-up is two l = 12 um devices in series, which run with no warning.
-- **Kick from vbp into vbn.** It clamped vbp near vbn, so at ss_cold the PMOS diode conducted only once vin neared 1.65 V (90 % current at 10.5 us). A kick from vin into vbn let go too early, and the loop regrew slowly through about 6 pF of NMOS gate on vbn (12 us). The kick now pulls vbp to vss, which gives 7.9 us at ss_cold.
+- **Kick from vbp into vbn.** It clamped vbp near vbn, so at ss_cold the PMOS diode conducted only once vin neared 1.65 V (90 % current at 10.5 us). A kick from vin into vbn let go too early, and the loop regrew slowly through about 6 pF of NMOS gate on vbn (12 us). The kick then pulled vbp to vss, which gave 7.9 us at ss_cold. Since the bias filter gained its resistor, the kick pulls the diode node, and vbp follows through the resistor.
 - **Pull-up gate on vss.** It leaked 0.37 to 0.40 uA at 1.95 V, close to the 0.5 uA budget. With its gate on vbn the pull-up turns itself down once the core runs, and leaks 0.19 uA at ff_hot.
 - **Kick device at w = 1, l = 1 um.** It gave start-up current peaks of 20 to 23 uA. At l = 4 um the peak halves, for about 0.4 us more start-up time.
 
-- **Filter capacitance overstated.** The vbp filter was first written down as about 20 pF, from the oxide capacitance of its 2400 um2. An AC run of one unit at 100 kHz gives 17.7 pF for 24 units at tt with vbp 1.05 V below vin, and 15.9 pF at 0.8 V, because the low-threshold PMOS is only moderately inverted there. The figures in the documents are now about 17 pF. The circuit and every run are unchanged.
+- **Filter capacitance overstated.** The low-threshold vbp filter was first written down as about 20 pF, from the oxide capacitance of its 2400 um2. An AC run of one unit at 100 kHz gives 17.7 pF for 24 units at tt with vbp 1.05 V below vin, and 15.9 pF at 0.8 V, because the low-threshold PMOS is only moderately inverted there. The figures in the documents were then corrected to about 17 pF. That filter was later replaced by pfet_01v8 units, as described above.
 - **Start-up with the vbp filter.** The 24 low-threshold PMOS capacitor units from vbp to vin hold vbp at vin while the supply ramps, so the kick device must pull that charge down. Start-up at ss_cold and 0.1 mA rose from 8.24 to 9.07 us and at tt from 7.39 to 8.12 us, well inside the 20 us limit, so the kick device was left as it is.
 
 ## Pass device and divider
@@ -96,25 +172,25 @@ The mirror and sink row stands on the left with its source resistors below it, o
 |---|---|---|
 | M1/M2 | two rows of 52 fingers of 7.5/0.17 um, 12 fingers a unit, in a well of their own tapped on tail at both row ends | ABBA in the lower row and BAAB in the upper (A is M1), two dummy fingers at each end |
 | M5/M7 | two rows of 28 fingers of 10/1 um in the vin well, two fingers (two units) on each drain strip, n-taps at both row ends and under each row | drain strips 7 5 7 7 5 7 7 5 7 7 5 7, two dummy fingers at each end |
-| M3/M4/M6 | one row of single-finger nfet_01v8_lvt units, 8.25/3.6 um (M6 8.265/3.6 um), each over its own 1.41 x 49 um res_high_po | dummy, M6, M6, M3, M4, M6, M6, dummy |
+| M3/M4/M6 | one row of three-finger nfet_01v8 units, 8.25/1.2 um a finger (M6 8.21/1.2 um), each over its own 1.41 x 49 um res_high_po, with a dummy resistor under each dummy unit | dummy, M6, M6, M3, M4, M6, M6, dummy |
 
-Drains and sources reach horizontal metal2 buses over their row through one via a strip. Gates reach buses beside the rows through metal1 bars over their contacts. Every bus ends on the trunk of its net, and every port and the inner nets tail and mir are labelled on their trunks. Only vss taps the substrate. The M3 and M4 resistors meet on a short metal1 strap that reaches vss at its midpoint only, and the M6 resistors return on a strap of their own, src6. The two straps join the vss trunk at separate points.
+Drains and sources reach horizontal metal2 buses over their row through one via a strip. In the sink row the two source strips of a unit are joined at the bottom of the unit, and one metal2 drop from the unit's centre reaches the head of its resistor. The dummy resistors reach vss through their dummy units and the substrate tap below the row, so that the etch at the ends of the resistor row acts on dummies, not on M6's resistors. Gates reach buses beside the rows through metal1 bars over their contacts. Every bus ends on the trunk of its net, and every port and the inner nets tail and mir are labelled on their trunks. Only vss taps the substrate. The M3 and M4 resistors meet on a short metal1 strap that reaches vss at its midpoint only, and the M6 resistors return on a strap of their own, src6. The two straps join the vss trunk at separate points.
 
-Magic writes widths to 10 nm, so the extracted M6 units read 8.27 um for the drawn 8.265 um. The 0.06 % difference moves the M6 current by about 25 nA and the systematic offset at tt by -4.5 uV. The extracted core as a whole moves it by -9 uV, from +0.145 and -0.152 mV on the schematic to +0.136 and -0.161 mV at 0.1 and 10 mA (dc testbench at tt without mismatch).
+The 8.21 um finger of M6 lies on Magic's 10 nm grid, so the extracted units carry the schematic's width. The extracted core moves the systematic offset at tt by about -4 uV, from +0.130 and -0.137 mV on the schematic to +0.126 and -0.141 mV at 0.1 and 10 mA (dc testbench at tt without mismatch, the dc run of `make datasheet`). LVS drops the shorted dummy resistors, but the extracted netlist that the rows simulate holds all eight resistors.
 
 ### Strap resistance
 
-Extraction is capacitance only, so no wire resistance reaches a simulated figure. Every strap that carries more than 10 uA is metal. li1 carries current only inside the generated devices, and poly only in the source resistors themselves. The resistances below are estimated from the kit's figures: 0.125 Ohm/sq for metal1 and metal2, 0.047 Ohm/sq for metal3, 4.5 Ohm for a via1 cut and 3.41 Ohm for a via2 cut. Each bus meets its trunk through four via2 cuts. Currents are those at tt, and they grow by about 45 % at ff_hot with the bias current. The gain from the inputs to n1 is 13.3 at tt, from a one-off AC run of ldo_ea and ldo_bias with both inputs at 0.6 V and vg held at 1.0366 V, which is not kept as a project testbench. An error voltage at n1 reaches the input divided by this gain.
+Extraction is capacitance only, so no wire resistance reaches a simulated figure. Every strap that carries more than 10 uA is metal. li1 carries current only inside the generated devices, and poly only in the source resistors themselves. The resistances below are estimated from the kit's figures: 0.125 Ohm/sq for metal1 and metal2, 0.047 Ohm/sq for metal3, 4.5 Ohm for a via1 cut and 3.41 Ohm for a via2 cut. Each bus meets its trunk through four via2 cuts. Currents are those at tt, and they grow by about 45 % at ff_hot with the bias current. The gain from the inputs to n1 is 13.2 at tt, from a one-off AC run at 1 kHz of ldo_ea and ldo_bias on the schematic with both inputs at 0.6 V and vg held at 1.0372 V, which is not kept as a project testbench. An error voltage at n1 reaches the input divided by this gain.
 
 | Strap | Current | Path | Resistance | Drop | Effect at the input |
 |---|---|---|---|---|---|
-| M6 return | 40 uA | src6 bus (metal2, 0.5 um wide, 32 um from the farthest foot), its trunk and the jumper to the vss trunk | 11.3 Ohm from the farthest foot | 0.26 to 0.38 mV at the four feet | the M6 feet sit 0 to 0.1 mV above the M3/M4 feet, under 10 uV |
-| M3/M4 return | 20 uA | strap between the two feet (metal1, 0.4 um), one via1 at its midpoint, src34 bus (metal2, 0.5 um, 22 um), its trunk and jumper | 13.2 Ohm from the midpoint | 0.27 mV, the same at both feet | none, because both halves of the strap carry 10 uA over 0.75 Ohm |
+| M6 return | 40 uA | src6 bus (metal2, 0.5 um wide, 37.9 um from the farthest foot), its trunk and the jumper to the vss trunk | 12.7 Ohm from the farthest foot | 0.24 to 0.37 mV at the four feet | the M6 feet sit -0.05 to +0.08 mV from the M3/M4 feet, under 10 uV |
+| M3/M4 return | 20 uA | strap between the two feet (metal1, 0.4 um), one via1 at its midpoint, src34 bus (metal2, 0.5 um, 26.1 um), its trunk and jumper | 14.3 Ohm from the midpoint | 0.29 mV, the same at both feet | none, because both halves of the strap carry 10 uA over 0.84 Ohm |
 | vss trunk | 60 uA | metal3, 0.8 um, 66 um from the joins to the vss label | 3.9 Ohm | 0.23 mV | none, it is common to M3, M4 and M6 |
 | tail | 20 uA | tail trunk (metal3, 16 um between the wells) and one metal2 bus of 0.8 um along each pair row | 1.0 Ohm, and 5 Ohm along each row | 20 uV, and up to 30 uV along a row | none to first order, because ABBA over BAAB cancels a drop along the rows |
 | vin | 60 uA | vin trunk (metal3, 13 um) and one metal2 bus of 1.0 um along each source row | 0.8 Ohm, and 5 Ohm along each row | up to 0.1 mV | M5 and M7 lose current alike, so their ratio holds |
-| vg | 40 uA | source-row buses (metal2, 1.0 um), vg trunk (metal3, 43 um), sink-row bus (metal2, 0.4 um, 35 um) | about 12 Ohm | 0.5 mV between the M7 and M6 drains | none, it only moves drain voltages |
-| mir, n1 | 10 uA | pair-row buses (metal2, 0.8 um), trunks, sink-row drain buses (metal2, 0.4 um, 28 to 31 um) | about 10 Ohm | 0.1 mV between the M3 (M4) drain and the gates on the trunk | under 10 uV |
+| vg | 40 uA | source-row buses (metal2, 1.0 um), vg trunk (metal3, 43 um), sink-row bus (metal2, 0.4 um, 37 um) | about 12 Ohm | 0.5 mV between the M7 and M6 drains | none, it only moves drain voltages |
+| mir, n1 | 10 uA | pair-row buses (metal2, 0.8 um), trunks, sink-row drain buses (metal2, 0.4 um, 26 to 33 um) | about 10 Ohm | 0.1 mV between the M3 (M4) drain and the gates on the trunk | under 10 uV |
 
 ### Failures met
 
@@ -149,32 +225,32 @@ i  = 2 n beta ut^2 (qf^2 - qr^2) (1 + lambda vds) / (1 + theta 2 n ut qf)
 q  = c_weak v + (c_strong - c_weak) 2 n ut qf                                   for Cgs and Cgd
 ```
 
-The fit weighs each point by its gate voltage, so weak and strong inversion count alike, and it is refused when the law misses any gate sweep by more than 5 mV between 0.1 and 10 mA. The wire estimates cw_fb, cw_n1 and cw_vg of `ip/ldo.sp` are added to the node capacitances, and cw_vbp is placed in the amplifier's runs. The supply currents are taken at 100 kHz, because the vin-to-vg admittance of the core moves through the vbp filter from 5.1 uS and 2.5 pF at 1 kHz to 8.6 to 9.5 uS and 0.15 pF above 2 MHz (tt). Written as a capacitor from vin to vg, the 2.3 pF at 100 kHz would have loaded vg in the step, where the core shows 0.27 pF at 1 MHz.
+The fit weighs each point by its gate voltage, so weak and strong inversion count alike, and it is refused when the law misses any gate sweep by more than 5 mV between 0.1 and 10 mA. The wire estimates cw_fb, cw_n1 and cw_vg of `ip/ldo.sp` are added to the node capacitances, and cw_vbp is placed in the amplifier's runs. The supply currents are taken at 100 kHz, because the vin-to-vg admittance of the core moves with frequency through the vbp filter. On the low-threshold circuit it went from 5.1 uS and 2.5 pF at 1 kHz to 8.6 to 9.5 uS and 0.15 pF above 2 MHz (tt). Written as a capacitor from vin to vg, the 2.3 pF it showed at 100 kHz would have loaded vg in the step, where the core showed 0.27 pF at 1 MHz. The model instead carries it as a current set by vin alone (m7_supply_capacitance is now 1.69 pF at tt, 1.46 pF at ss_cold and 1.90 pF at ff_hot).
 
 The bench leaves the parameters in `model_parameters.json` in its run folder. `revrail.model_run.run_load` runs the model alone with any piecewise-linear load, which long load bursts use, with parameters from `revrail.model_blocks.characterise` (fresh block runs) or from `revrail.model_run.load_parameters` (such a file).
 
-The agreement below is from `signoff run signoff/ldo.toml`, whose model bench ran with ldo_ea extracted. pass_vgs_error_mv is the worst gate-voltage miss of the fitted law over the sweeps.
+The agreement below is from the model runs of `make datasheet`, the same bench that `signoff run signoff/ldo.toml` runs, with ldo_ea extracted. pass_vgs_error_mv is the worst gate-voltage miss of the fitted law over the sweeps.
 
 | Corner | Undershoot, model / transistors | undershoot_err_pct | Overshoot, model / transistors | PSRR at 100 kHz, model / transistors | pass_vgs_error_mv |
 |---|---|---|---|---|---|
-| tt | 35.44 / 38.38 mV | -7.65 % | 52.75 / 53.29 mV | 45.22 / 45.36 dB | 1.91 |
-| ss_cold | 29.61 / 31.10 mV | -4.77 % | 46.47 / 47.20 mV | 43.95 / 44.02 dB | 2.23 |
-| ff_hot | 44.24 / 46.97 mV | -5.80 % | 59.81 / 58.86 mV | 46.34 / 46.79 dB | 1.88 |
+| tt | 32.66 / 33.83 mV | -3.48 % | 48.90 / 49.82 mV | 45.97 / 46.00 dB | 1.91 |
+| ss_cold | 27.73 / 28.44 mV | -2.50 % | 43.96 / 44.93 mV | 44.48 / 44.47 dB | 2.23 |
+| ff_hot | 36.84 / 39.51 mV | -6.78 % | 52.55 / 53.26 mV | 47.84 / 47.90 dB | 1.88 |
 
-The model's undershoot is 5 to 8 % under the transistors' at every corner. At tt the two waveforms part in the first 35 ns of the rising edge, where vout falls up to 2.9 mV further on the transistors, and from 60 ns after the edge to the falling edge they agree within 0.9 mV. The cause was not traced further. The main fitted values are given below.
+The model's undershoot is 2.5 to 6.8 % under the transistors' at every corner. At tt the two waveforms part in the first 35 ns of the rising edge, where vout falls up to 3.0 mV further on the transistors, and from 60 ns after the edge to the falling edge they agree within 0.8 mV. The cause was not traced further. The main fitted values are given below.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | tail_current | 19.74 uA | 13.85 uA | 28.63 uA |
-| gm_pair | 130.6 uS | 121.1 uS | 140.2 uS |
-| mirror pole (mirror_gm / 2 pi c_mir) | 33.0 MHz | 29.5 MHz | 39.4 MHz |
-| r_n1 | 102 kOhm | 156 kOhm | 58 kOhm |
+| gm_pair | 133.4 uS | 122.3 uS | 151.9 uS |
+| mirror pole (mirror_gm / 2 pi c_mir) | 40.2 MHz | 34.2 MHz | 49.3 MHz |
+| r_n1 | 99 kOhm | 152 kOhm | 58 kOhm |
 | m7_current | 39.68 uA | 28.07 uA | 57.31 uA |
-| gm_m6 | 168.2 uS | 157.9 uS | 180.9 uS |
-| cc, rz | 4.48 pF, 13.4 kOhm | 5.02 pF, 14.7 kOhm | 3.98 pF, 12.1 kOhm |
+| gm_m6 | 207.7 uS | 185.9 uS | 234.2 uS |
+| cc, rz | 4.48 pF, 13.4 kOhm | 5.02 pF, 14.7 kOhm | 3.97 pF, 12.1 kOhm |
 | pass_vt0, pass_n | -0.088 V, 1.171 | 0.000 V, 1.123 | -0.199 V, 1.191 |
 | pass_beta, pass_theta | 1.094 A/V2, 8.01 /V | 1.010 A/V2, 6.66 /V | 0.997 A/V2, 7.96 /V |
-| pass_gamma, pass_dibl, pass_lambda | 0.230, 0.046, 0.498 /V | 0.256, 0.045, 0.521 /V | 0.193, 0.047, 0.456 /V |
+| pass_gamma, pass_dibl, pass_lambda | 0.229, 0.046, 0.498 /V | 0.256, 0.045, 0.521 /V | 0.193, 0.047, 0.456 /V |
 | pass_cgs weak to strong | 0.281 to 0.434 pF | 0.286 to 0.432 pF | 0.271 to 0.434 pF |
 | pass_cgd weak to strong | 0.233 to 0.343 pF | 0.233 to 0.341 pF | 0.231 to 0.343 pF |
 
