@@ -143,5 +143,5 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - The bias filter lost a third of its capacitance on pfet_01v8
      - A 10/10 um pfet_01v8 unit at the bias's source-gate voltage gives 0.46 to 0.50 pF where the low-threshold unit gave 0.73 pF, so 24 units make 11 to 12 pF.
      - low
-     - 42 pfet_01v8 units, 19.4 pF at ff_hot, 20.0 pF at tt and 21.3 pF at ss_cold, and a 26 kOhm resistor from the bias diode to vbp.
+     - 42 pfet_01v8 units, 19.4 pF at ff_hot, 20.0 pF at tt and 21.3 pF at ss_cold, and a 25 kOhm resistor from the bias diode to vbp.
      - ldo_bias_filter block testbench at every corner and crossing, held to 17 pF by ``make crossings`` (18.5 pF at the least); noise bench at every corner; startup bench (worst 10.24 us).

@@ -33,7 +33,7 @@ xs4 diode sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * The capacitor goes to vin, so vbp follows the supply and the second stage keeps its supply rejection.
 * xrf with the 42 units (19.4 pF at ff_hot, the least of the corners) holds the diode's noise off m5 and m7 above about 300 kHz.
 * pfet_01v8 is barely inverted at the bias's vsg (0.9 V at ff_hot), so a 100 um2 unit gives only 0.46 pF.
-xrf diode vbp vss sky130_fd_pr__res_high_po w=1 l=75 $ about 26 kohm
+xrf diode vbp vss sky130_fd_pr__res_high_po w=1 l=75 $ 24.7 kohm at tt
 xcf1 vin vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcf2 vin vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcf3 vin vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -60,7 +60,7 @@ Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes
 
 | Block | Ports | Contents |
 |---|---|---|
-| ldo_bias | vin vss vbp | beta-multiplier, NMOS 1:4 at 40/5 with a 10.7 kOhm source resistor, PMOS 1:1 mirror of 10/1 units, start-up branch, vbp filter of about 26 kOhm from the diode and 42 PMOS capacitor units (19.4 to 21.3 pF) from vbp to vin; 5.0 uA a branch at tt |
+| ldo_bias | vin vss vbp | beta-multiplier, NMOS 1:4 at 40/5 with a 10.7 kOhm source resistor, PMOS 1:1 mirror of 10/1 units, start-up branch, vbp filter of about 25 kOhm from the diode and 42 PMOS capacitor units (19.4 to 21.3 pF) from vbp to vin; 5.0 uA a branch at tt |
 | ldo_ea | vin vss vbp inm inp n1 vg | pair of 4 x 90/0.17 a side with the n-well on the common source, mirror of one three-finger 24.75/1.2 device a side over an 11.6 kOhm source resistor, tail of 16 units (19.7 uA), second stage of 4 three-finger units of 24.63/1.2, each over its own 11.6 kOhm resistor, against 32 units (40 uA), dummies |
 | ldo_comp | n1 vg vss | Rz of 13.7 kOhm (res_high_po, body on vss) in series with Cc of 4.5 pF (cap_mim_m3_1) |
 | ldo_pass | vin vg vout vss | six 100/0.55 nfet_03v3_nvt fingers |

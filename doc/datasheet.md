@@ -167,7 +167,7 @@ The drop on each resistor (114 mV at tt, 149 mV at ff_hot) comes out of the sour
 
 ### Bias filter
 
-The gates of M5 and M7 are fed from the bias diode through about 26 kOhm of res_high_po, and 42 pfet_01v8 capacitor units of 10/10 um hold vbp to vin. The capacitor goes to vin so that vbp follows the supply. It holds 20.0 pF at tt, 21.3 pF at ss_cold and 19.4 pF at ff_hot in the ldo_bias_filter block testbench, because the regular-threshold device is barely inverted at the bias's source-gate voltage (0.90 V at ff_hot). The filter holds the diode's noise off M5 and M7 above about 300 kHz, where the loop no longer suppresses the noise that M7 puts on vg.
+The gates of M5 and M7 are fed from the bias diode through about 25 kOhm of res_high_po, and 42 pfet_01v8 capacitor units of 10/10 um hold vbp to vin. The capacitor goes to vin so that vbp follows the supply. It holds 20.0 pF at tt, 21.3 pF at ss_cold and 19.4 pF at ff_hot in the ldo_bias_filter block testbench, because the regular-threshold device is barely inverted at the bias's source-gate voltage (0.90 V at ff_hot). The filter holds the diode's noise off M5 and M7 above about 300 kHz, where the loop no longer suppresses the noise that M7 puts on vg.
 
 ### Input pair
 

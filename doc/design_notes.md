@@ -119,7 +119,7 @@ The vbp filter was 24 pfet_01v8_lvt units of 10/10 um. A pfet_01v8 unit at the b
 
 At the crossings the filter holds 18.48 to 22.17 pF, the least at ff devices with high passives (`make crossings`). A cap_mim_m3_1 of 19 pF would take about 9500 um2 against the 4200 um2 of gate of the units. The filter alone changed start-up by -0.10 to +0.04 us (schematic, startup testbench).
 
-A resistor of about 26 kOhm (res_high_po, 1 x 75 um) now stands between the bias diode and vbp, so that the filter holds the diode's noise off M5 and M7 above about 300 kHz. It was the second of the noise attempts below. The kick device of the start-up branch pulls the diode node, and vbp follows through the resistor, which lengthened start-up at ss_cold from 8.90 to 9.89 us at 0.1 mA. A 51 kOhm resistor took 0.5 uVrms more off at ff_hot but 12.6 us at ss_cold, and was not kept.
+A resistor of about 25 kOhm (res_high_po, 1 x 75 um) now stands between the bias diode and vbp, so that the filter holds the diode's noise off M5 and M7 above about 300 kHz. It was the second of the noise attempts below. The kick device of the start-up branch pulls the diode node, and vbp follows through the resistor, which lengthened start-up at ss_cold from 8.90 to 9.89 us at 0.1 mA. A 49 kOhm resistor (1 x 150 um) took 0.5 uVrms more off at ff_hot but 12.6 us at ss_cold, and was not kept.
 
 ## Noise on the nfet_01v8 circuit
 
@@ -129,7 +129,7 @@ Three new attempts were allowed at the 100 uVrms noise stretch row on this circu
 |---|---|---|---|---|---|
 | base | mirror and filter as above, 48 kOhm divider | 88.8 / 77.3 uVrms | 79.1 / 69.0 uVrms | 99.4 / 86.1 uVrms | |
 | 1 | divider 40 kOhm, five 8.0 kOhm units, the bottom of its budget | 86.1 / 75.2 uVrms | 76.6 / 67.1 uVrms | 96.4 / 83.7 uVrms | iq at tt 90.5 to 94.7 uA |
-| 2 | 26 kOhm from the bias diode to vbp | 84.3 / 73.6 uVrms | 75.2 / 65.8 uVrms | 94.0 / 81.6 uVrms | start-up at ss_cold 8.9 to 9.9 us |
+| 2 | 25 kOhm from the bias diode to vbp | 84.3 / 73.6 uVrms | 75.2 / 65.8 uVrms | 94.0 / 81.6 uVrms | start-up at ss_cold 8.9 to 9.9 us |
 
 After the second attempt, 86 of the 94 uVrms at ff_hot and 0.1 mA (schematic) arise above 1 MHz, where the loop gain has fallen. Over the whole band the divider gives 25 % of the power, the pair 19 %, the mirror with its resistors 19 %, M7 14 %, Rz 10 %, M6 with its resistors 8 % and the bias 2 %. A lower Rz was tried on the base circuit and raised the noise (8.9 kOhm gave 101.6 and 6.9 kOhm gave 104.6 uVrms at ff_hot), so it was not pursued.
 
