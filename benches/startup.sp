@@ -6,8 +6,15 @@ vsup supply 0 pwl(0 0 10u {vdd})
 rsup supply vin 0.5
 vref0 ref0 0 0.6
 rref ref0 vref 10k
-xdut vin 0 vref vout vout ldo
+xdut vin 0 vref vout vout trim4 trim3 trim2 trim1 trim0 ldo
 cl vout 0 50p
+
+* trim pins at code 16, each through 10 kohm from its rail
+rtrim4 vin trim4 10k
+rtrim3 trim3 0 10k
+rtrim2 trim2 0 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
 rload vout 0 {1.0/iload}
 
 .control

@@ -3,14 +3,16 @@
 .include ldo_comp.sp
 .include ldo_pass.sp
 .include ldo_div.sp
+.include ldo_trim.sp
 
-.subckt ldo vin vss vref vout sns
+.subckt ldo vin vss vref vout sns trim4 trim3 trim2 trim1 trim0
 
 xbias vin vss vbp ldo_bias
 xea vin vss vbp fb vref n1 vg ldo_ea
 xcomp n1 vg vss ldo_comp
 xpass vin vg vout vss ldo_pass
-xdiv sns fb vss ldo_div
+xdiv sns th tl vss ldo_div
+xtrim vin vss th tl trim4 trim3 trim2 trim1 trim0 fb ldo_trim
 
 * wire estimates between blocks
 cw_vbp vbp vss 30f

@@ -4,8 +4,8 @@ import string
 import sys
 from pathlib import Path
 
-PMOS = "sky130_fd_pr__pfet_01v8"
-NMOS = "sky130_fd_pr__nfet_01v8"
+from cards import NMOS, PMOS, mos
+
 RESISTOR = "sky130_fd_pr__res_high_po w=1.41 l=49"
 
 PAIR = (90, 0.17, 1)
@@ -21,17 +21,6 @@ def suffixes(count):
     letters = string.ascii_lowercase
     names = list(letters) + [first + second for first in letters for second in letters]
     return names[:count]
-
-
-def mos(name, drain, gate, source, body, model, size):
-    finger, length, fingers = size
-    width = round(finger * fingers, 5)
-    strips = (fingers + 2) // 2
-    area = round(strips * 0.29 * finger, 5)
-    perimeter = round(strips * 2 * (finger + 0.29), 5)
-    shape = f" nf={fingers}" if fingers > 1 else ""
-    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g}{shape} "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
 def netlist():

@@ -58,6 +58,14 @@ module ldo(vin, vss, vref, vout, sns);
     parameter real divider_ratio = 0.6 from (0:1);
     parameter real divider_resistance = 48e3 from (0:inf);
 
+    parameter real divider_c_top = 0 from [0:inf);
+    parameter real divider_c_supply = 0 from [0:inf);
+    parameter real divider_c_ground = 0 from [0:inf);
+
+    // trim, the ratio at code 16 being divider_ratio
+    parameter integer trim_code = 16 from [0:31];
+    parameter real trim_step = 685e-6 from [0:0.01);
+
     // ln(1 + exp(x)) without overflow
     analog function real softplus;
         input x;
@@ -73,13 +81,18 @@ module ldo(vin, vss, vref, vout, sns);
     real vd, i_diff, i1, i2, i4;
     real i_m7, i_m6_linear, i_m6;
     real ut, vgs, vds, vsb, vt, q_forward, q_reverse, i_pass;
+    real ratio;
 
     analog begin
         ut = $vt;
 
-        // divider
-        I(sns, fb) <+ V(sns, fb) / (divider_resistance * (1 - divider_ratio));
-        I(fb, vss) <+ V(fb, vss) / (divider_resistance * divider_ratio);
+        // divider, each code above 16 lowering the ratio by one step
+        ratio = divider_ratio + (16 - trim_code) * trim_step;
+        I(sns, fb) <+ V(sns, fb) / (divider_resistance * (1 - ratio));
+        I(fb, vss) <+ V(fb, vss) / (divider_resistance * ratio);
+        I(sns, fb) <+ divider_c_top * ddt(V(sns, fb));
+        I(vin, fb) <+ divider_c_supply * ddt(V(vin, fb));
+        I(fb, vss) <+ divider_c_ground * ddt(V(fb, vss));
 
         // input pair, its tail shared by tanh
         vd = V(fb, vss) - V(vref, vss) - input_offset;

@@ -108,19 +108,53 @@ def characterise_pass(folder, header, netlist, vdd, ut, divider_current):
 
 # divider and compensation
 
-def divider_deck(header, netlist):
-    return (_head("ldo_div ratio and resistance for the model", header, netlist)
-            + f"vsense sns 0 {VOUT}\nxdiv sns fb 0 ldo_div\n"
-            + _control('op\nlet ratio = v(fb)/v(sns)\nlet resistance = v(sns)/(-i(vsense))\n'
-                       'echo "divider_ratio = $&ratio"\necho "divider_resistance = $&resistance"'))
+def divider_deck(header, netlist, vdd):
+    """ldo_div with ldo_trim at codes 16, 0 and 31, for the ratio at code 16 and the step."""
+    pins = " ".join(f"pin{bit}" for bit in reversed(range(5)))
+    sources = "".join(f"vpin{bit} pin{bit} 0 {vdd if bit == 4 else 0}\n" for bit in range(5))
+    body = "op\nlet ratio = v(fb)/v(sns)\nlet resistance = v(sns)/(-i(vsense))\n"
+    body += 'echo "divider_ratio = $&ratio"\necho "divider_resistance = $&resistance"\n'
+    for name, code in (("top", 0), ("bottom", 31)):
+        body += "".join(f"alter vpin{bit} dc = {vdd if (code >> bit) & 1 else 0}\n" for bit in range(5))
+        body += f'op\nlet ratio_{name} = v(fb)/v(sns)\necho "ratio_{name} = $&ratio_{name}"\n'
+    return (_head("ldo_div and ldo_trim ratio, resistance and trim step for the model", header, netlist)
+            + f"vsense sns 0 {VOUT}\nvsupply vin 0 {vdd}\n{sources}"
+            + f"xdiv sns th tl 0 ldo_div\nxtrim vin 0 th tl {pins} fb ldo_trim\n" + _control(body))
 
 
-def characterise_divider(folder, header, netlist):
-    log = ngspice.run(divider_deck(header, netlist), folder, "divider")
-    values = ngspice.values(log, ["divider_ratio", "divider_resistance"], os.path.join(folder, "divider.log"))
+def divider_ac_deck(header, netlist, vdd, ratio):
+    """fb held at its own voltage, and the current into it with sns, vin and fb each driven in turn."""
+    pins = " ".join(f"pin{bit}" for bit in reversed(range(5)))
+    sources = "".join(f"vpin{bit} pin{bit} 0 {vdd if bit == 4 else 0}\n" for bit in range(5))
+    body = ""
+    for name, drive in (("sns", "vsense"), ("vin", "vsupply"), ("fb", "vhold")):
+        body += "".join(f"alter {source} ac = {1 if source == drive else 0}\n"
+                        for source in ("vsense", "vsupply", "vhold"))
+        body += f"ac lin 1 {AC_MID:g} {AC_MID:g}\n"
+        body += f'let c_{name} = imag(i(vhold))/(2*pi*{AC_MID:g})\necho "c_{name} = $&c_{name}"\n'
+    return (_head("ldo_div and ldo_trim capacitances at fb for the model", header, netlist)
+            + f"vsense sns 0 dc {VOUT} ac 0\nvsupply vin 0 dc {vdd} ac 0\nvhold fb 0 dc {VOUT * ratio:.6g} ac 0\n"
+            + sources + f"xdiv sns th tl 0 ldo_div\nxtrim vin 0 th tl {pins} fb ldo_trim\n" + _control(body))
+
+
+def characterise_divider(folder, header, netlist, vdd):
+    log = ngspice.run(divider_deck(header, netlist, vdd), folder, "divider")
+    names = ["divider_ratio", "divider_resistance", "ratio_top", "ratio_bottom"]
+    values = ngspice.values(log, names, os.path.join(folder, "divider.log"))
     if not (0 < values["divider_ratio"] < 1 and values["divider_resistance"] > 0):
         raise fit.FitError(f"divider ratio {values['divider_ratio']:g} or resistance is out of range")
-    return values
+    step = (values["ratio_top"] - values["ratio_bottom"]) / 31
+    if not 0 < step < 0.01:
+        raise fit.FitError(f"trim step {step:g} of the ratio is out of range")
+    log = ngspice.run(divider_ac_deck(header, netlist, vdd, values["divider_ratio"]), folder, "divider_ac")
+    caps = ngspice.values(log, ["c_sns", "c_vin", "c_fb"], os.path.join(folder, "divider_ac.log"))
+    # vhold takes the current that sns and vin push into fb, and gives the current that fb draws
+    top, supply, total = caps["c_sns"], caps["c_vin"], -caps["c_fb"]
+    ground = total - top - supply
+    if min(top, supply, ground) < 0:
+        raise fit.FitError(f"divider capacitances {top:g}, {supply:g}, {ground:g} F: one is negative")
+    return {"divider_ratio": values["divider_ratio"], "divider_resistance": values["divider_resistance"],
+            "trim_step": step, "divider_c_top": top, "divider_c_supply": supply, "divider_c_ground": ground}
 
 
 def compensation_deck(header, netlist, n1, vg):
@@ -278,7 +312,7 @@ def characterise(folder, header, netlist, corner, vdd, temp, wires):
     """Every model parameter at one corner, from fresh runs of the blocks in FOLDER."""
     ut = fit.thermal_voltage(temp)
     params = {"corner": corner, "vdd": vdd, "temp": temp}
-    params.update(characterise_divider(folder, header, netlist))
+    params.update(characterise_divider(folder, header, netlist, vdd))
     params.update(characterise_pass(folder, header, netlist, vdd, ut, VOUT / params["divider_resistance"]))
 
     # the amplifier is linearised midway between the gate voltages of the two loads

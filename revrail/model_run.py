@@ -27,7 +27,7 @@ MODEL_PARAMETERS = (
     "n1_supply_capacitance", "cc", "rz",
     "pass_vt0", "pass_n", "pass_beta", "pass_gamma", "pass_dibl", "pass_theta", "pass_lambda",
     "pass_cgs_weak", "pass_cgs_strong", "pass_cgd_weak", "pass_cgd_strong", "pass_cgb",
-    "divider_ratio", "divider_resistance",
+    "divider_ratio", "divider_resistance", "trim_step", "divider_c_top", "divider_c_supply", "divider_c_ground",
 )
 # shape constants that no block run sets
 FIXED_PARAMETERS = {"pass_phi": PASS_PHI, "m6_floor": 0.05}
@@ -94,21 +94,22 @@ def load_parameters(path):
     return params
 
 
-def model_subcircuit(params):
-    """The regulator as a subcircuit named ldo around the OSDI device."""
+def model_subcircuit(params, trim_code=16):
+    """The regulator as a subcircuit named ldo around the OSDI device, trimmed to TRIM_CODE."""
     missing = [name for name in MODEL_PARAMETERS if name not in params]
     if missing:
         raise MeasurementError(f"model parameters missing: {', '.join(missing)}")
     lines = [".subckt ldo vin vss vref vout sns", "nregulator vin vss vref vout sns ldo_model", ".model ldo_model ldo"]
     lines += [f"+ {name}={params[name]:.10g}" for name in MODEL_PARAMETERS]
     lines += [f"+ {name}={value:.10g}" for name, value in FIXED_PARAMETERS.items()]
+    lines.append(f"+ trim_code={int(trim_code)}")
     lines.append(".ends ldo")
     return "\n".join(lines) + "\n"
 
 
-def testbench(params, title, load):
+def testbench(params, title, load, trim_code=16):
     """The whole-regulator testbench of benches/ around the model, with LOAD between vout and ground."""
-    return (f"{title}\n.temp {params['temp']}\n.param vdd={params['vdd']}\n" + model_subcircuit(params)
+    return (f"{title}\n.temp {params['temp']}\n.param vdd={params['vdd']}\n" + model_subcircuit(params, trim_code)
             + f"vsup supply 0 dc {{vdd}} ac 1\nrsup supply vin {SUPPLY_RESISTANCE}\n"
             + f"vref0 ref0 0 {REFERENCE}\nrref ref0 vref {REFERENCE_RESISTANCE:g}\n"
             + "xdut vin 0 vref vout vout ldo\n"
@@ -161,10 +162,10 @@ def run_psrr(params, folder, load, name="psrr", osdi=None):
             table["v(vin)"] + 1j * table["v(vin).imag"], vout)
 
 
-def operating_point(params, folder, load, name="op", osdi=None):
+def operating_point(params, folder, load, name="op", osdi=None, trim_code=16):
     """Node voltages of the model at a resistive load of LOAD amperes at 1.0 V."""
     nodes = {"vin": "vin", "vout": "vout", "vg": INNER.format("vg"), "n1": INNER.format("n1"), "fb": INNER.format("fb")}
-    deck = testbench(params, "rev-rail model, operating point", f"rload vout 0 {1.0 / load:.9g}")
+    deck = testbench(params, "rev-rail model, operating point", f"rload vout 0 {1.0 / load:.9g}", trim_code)
     lines = ["op"] + [f'echo "{key}_v = $&v({node})"' for key, node in nodes.items()]
     deck += _control(osdi or osdi_path(), "\n".join(lines))
     log = ngspice.run(deck, folder, name)

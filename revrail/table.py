@@ -33,6 +33,8 @@ def pivot(rows):
     table = {}
     for row in rows:
         corner, _, condition = row["where"].partition(" ")
+        # a row with no conditions reads 'tt, 3sigma of 30 samples'
+        corner = corner.rstrip(",")
         key = (row["row"], condition.replace("iload=", "iload ").strip(), row["unit"])
         table.setdefault(key, {}).setdefault(corner, []).append(rounded(row["value"]))
     return table

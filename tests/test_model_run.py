@@ -128,6 +128,19 @@ def test_model_pass_device_follows_the_fitted_law(tmp_path, osdi):
         assert node["vg"] == pytest.approx(expected, abs=2e-4)
 
 
+def test_model_trim_code_moves_the_ratio(tmp_path, osdi):
+    params = model_run.load_parameters(CASE)
+    vout = {}
+    for code in (0, 16, 31):
+        vout[code] = model_run.operating_point(params, str(tmp_path), 1e-4, name=f"code{code}", osdi=osdi,
+                                               trim_code=code)["vout"]
+    # 0.6 / ratio at 16 steps above and 15 below: about -18.0 and +17.6 mV
+    ratio, step = params["divider_ratio"], params["trim_step"]
+    assert vout[0] - vout[16] == pytest.approx(vout[16] * (ratio / (ratio + 16 * step) - 1), abs=0.3e-3)
+    assert vout[31] - vout[16] == pytest.approx(vout[16] * (ratio / (ratio - 15 * step) - 1), abs=0.3e-3)
+    assert vout[0] < vout[16] < vout[31]
+
+
 def test_model_step_and_rejection(tmp_path, osdi):
     # figures of this parameter set when it was written: 35.4 mV, 52.8 mV and 45.2 dB
     params = model_run.load_parameters(CASE)
@@ -139,6 +152,18 @@ def test_model_step_and_rejection(tmp_path, osdi):
     freq, out, supply, operating = model_run.run_psrr(params, str(tmp_path), 1e-2, osdi=osdi)
     rejection = -20 * np.log10(np.abs(np.interp(np.log10(1e5), np.log10(freq), np.abs(out / supply))))
     assert rejection == pytest.approx(45.2, abs=0.3)
+
+
+def test_supply_capacitance_at_fb_opposes_the_supply_path(tmp_path, osdi):
+    # vin pulls fb up through the trim switches' gates, and the loop then pulls vout down,
+    # against the amplifier's own supply path, so the rejection at 100 kHz rises
+    params = model_run.load_parameters(CASE)
+    rejection = {}
+    for supply in (0.0, 0.4e-12):
+        changed = dict(params, divider_c_supply=supply)
+        freq, out, vin, _ = model_run.run_psrr(changed, str(tmp_path), 1e-2, osdi=osdi)
+        rejection[supply] = -20 * np.log10(np.abs(np.interp(np.log10(1e5), np.log10(freq), np.abs(out / vin))))
+    assert rejection[0.4e-12] > rejection[0.0] + 3
 
 
 def test_failed_model_run_is_refused(tmp_path, osdi):

@@ -1,12 +1,15 @@
 import importlib.util
 import re
+import sys
 from pathlib import Path
 
 IP = Path(__file__).resolve().parent.parent / "ip"
+# the generators import their shared device cards from ip/
+sys.path.insert(0, str(IP))
 
 
-def load_generator():
-    spec = importlib.util.spec_from_file_location("ldo_ea_generator", IP / "ldo_ea.py")
+def load_generator(name="ldo_ea"):
+    spec = importlib.util.spec_from_file_location(f"{name}_generator", IP / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -14,6 +17,19 @@ def load_generator():
 
 def test_committed_ldo_ea_matches_its_generator():
     assert (IP / "ldo_ea.sp").read_text() == load_generator().netlist()
+
+
+def test_committed_ldo_trim_matches_its_generator():
+    assert (IP / "ldo_trim.sp").read_text() == load_generator("ldo_trim").netlist()
+
+
+def test_trim_tree_reaches_every_segment_node_once():
+    text = load_generator("ldo_trim").netlist()
+    switches = [line.split() for line in text.splitlines() if line.startswith("xsw")]
+    assert len(switches) == 62
+    level_one = sorted(fields[3] for fields in switches if fields[0].startswith("xsw1_"))
+    assert level_one == sorted(["th"] + [f"t{j}" for j in range(1, 32)])
+    assert sum(1 for fields in switches if fields[1] == "fb") == 2
 
 
 def test_unit_counts_follow_the_sizing_rule():

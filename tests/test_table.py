@@ -36,6 +36,13 @@ def test_pivot_by_corner(tmp_path):
     assert table[("pm", "iload 0.01", "deg")] == {"tt": ["78.34"], "ff_hot": ["69.73"]}
 
 
+def test_sampled_row_without_conditions_keeps_its_corner(tmp_path):
+    values = VALUES + ('trimmed,"ss_cold, 3sigma of 30 samples",-0.93,mV,schematic\n'
+                       'trimmed,"ss_cold, 3sigma of 30 samples",1.22,mV,schematic\n')
+    table = pivot(read_rows([written(tmp_path, "values.csv", values)]))
+    assert table[("trimmed", "3sigma of 30 samples", "mV")] == {"ss_cold": ["-0.93", "1.22"]}
+
+
 def test_garbled_table_fails(tmp_path, capsys):
     config = written(tmp_path, "ldo.toml", ONE_DRAWN)
     assert main(["--config", config, written(tmp_path, "values.csv", "name,value\npm,78\n")]) == 1
@@ -73,5 +80,7 @@ def test_missing_or_garbled_config_fails(tmp_path, capsys, text):
     assert "ldo.toml" in capsys.readouterr().err
 
 
-def test_project_configuration_draws_ldo_ea():
-    assert read_layouts(os.path.join(ROOT, "signoff", "ldo.toml"))["ldo_ea"]
+def test_project_configuration_draws_its_three_blocks():
+    layouts = read_layouts(os.path.join(ROOT, "signoff", "ldo.toml"))
+    assert layouts["ldo_ea"] and layouts["ldo_div"] and layouts["ldo_trim"]
+    assert not layouts["ldo_comp"]

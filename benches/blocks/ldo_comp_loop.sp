@@ -4,6 +4,7 @@ ldo_comp loop gain of the regulator broken at the divider input
 .include ../../ip/ldo_comp.sp
 .include ../../ip/ldo_pass.sp
 .include ../../ip/ldo_div.sp
+.include ../../ip/ldo_trim.sp
 .param iload=10m
 
 * supply and reference
@@ -19,7 +20,8 @@ xbias vin 0 vbp ldo_bias
 xea vin 0 vbp fb inp n1 vg ldo_ea
 xcomp n1 vg 0 ldo_comp
 xpass vin vg vout 0 ldo_pass
-xdiv sns fb 0 ldo_div
+xdiv sns th tl 0 ldo_div
+xtrim vin 0 th tl vin 0 0 0 0 fb ldo_trim
 
 * wire estimates
 cw_vbp vbp 0 30f

@@ -1,10 +1,13 @@
-ldo_div ratio, resistance and noise
+ldo_div ratio, resistance and noise, with ldo_trim at code 16
 .include ../../ip/ldo_div.sp
+.include ../../ip/ldo_trim.sp
 .option scale=1e-6
 
 vsense force 0 dc 1.0 ac 1
 rsense force sns 0.1
-xdut sns fb 0 ldo_div
+xdut sns th tl 0 ldo_div
+vsupply vin 0 {vdd}
+xtrim vin 0 th tl vin 0 0 0 0 fb ldo_trim
 
 * test current for the thevenin resistance
 itest 0 fb dc 0 ac 0
@@ -35,6 +38,10 @@ ac lin 1 1 1
 let rth = mag(v(fb))
 set rth = $&rth
 echo "rth_fb_ohm = $&rth"
+
+* the tap's own resistance, switches and segments, over the string's thevenin resistance at 0.6
+let rtap = rth - 0.24*$rtot
+echo "rtap_ohm = $&rtap"
 
 * noise density at fb against 4kTR
 alter itest ac = 0

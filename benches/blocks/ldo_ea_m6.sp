@@ -3,6 +3,7 @@ ldo_ea second-stage current balance at the mid-load gate voltage
 .include ../../ip/ldo_ea.sp
 .include ../../ip/ldo_pass.sp
 .include ../../ip/ldo_div.sp
+.include ../../ip/ldo_trim.sp
 .param vgmid=1.0 wtrial=8.25
 
 * supply
@@ -12,7 +13,8 @@ rsupply supply vin 0.5
 * pass device with vout held at 1.0 V, gate swept
 vgate gate 0 1.0
 xpass vin gate vout 0 ldo_pass
-xdiv vout fb 0 ldo_div
+xdiv vout th tl 0 ldo_div
+xtrim vin 0 th tl vin 0 0 0 0 fb ldo_trim
 vhold vout 0 1.0
 
 * bias

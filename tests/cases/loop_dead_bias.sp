@@ -4,6 +4,7 @@ rev-rail loop deck held in the zero-current bias state (vbp tied to vin)
 .include ../../ip/ldo_comp.sp
 .include ../../ip/ldo_pass.sp
 .include ../../ip/ldo_div.sp
+.include ../../ip/ldo_trim.sp
 .param iload=1e-2
 
 vsup supply 0 {vdd}
@@ -16,7 +17,8 @@ xbias vin 0 vin ldo_bias
 xea vin 0 vin fb vref n1 vg ldo_ea
 xcomp n1 vg 0 ldo_comp
 xpass vin vg vout 0 ldo_pass
-xdiv sns fb 0 ldo_div
+xdiv sns th tl 0 ldo_div
+xtrim vin 0 th tl vin 0 0 0 0 fb ldo_trim
 cl vout 0 50p
 rload vout 0 {1.0/iload}
 vprobe sns vout dc 0 ac 1

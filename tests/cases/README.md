@@ -17,7 +17,7 @@ The measurement tests read these inputs. All of them are the project's own.
 | datasheet_values.csv | hand-written | a values table of the dc rows at the three corners, with tt neither least nor greatest and the order of the other two corners reversed between the loads |
 | datasheet_values_garbled.csv | hand-written | the same table with one unparsable value |
 | datasheet_line_values.csv | hand-written | a values table of the dc rows at tt with vin at 1.7 and 1.95 V |
-| model_parameters_tt.json | the model bench of `signoff run signoff/ldo.toml` at tt | the fitted parameters of `model/ldo.va` at tt, with which the model's step and rejection are known |
+| model_parameters_tt.json | the model bench of `signoff run signoff/ldo.toml` at tt, before the trim | the fitted parameters of `model/ldo.va` at tt, with which the model's step and rejection are known. trim_step (0.685e-3, the trim bench at tt) and the three divider capacitances (zero, as the divider had none) were added by hand when the model gained them |
 | loop_dead_bias.sp | hand-written | the loop testbench with vbp tied to vin, which the loop measurement must refuse |
 | loop_live_bias.sp | hand-written | its twin with the bias connected, which the loop measurement must accept |
 | crossings/blocks/tt_passives_low/*.log | a run of `make crossings` | the logs of every block testbench at one crossing, each ending in its exit status |
