@@ -4,13 +4,13 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc loop step psrr startup noise
+BENCHES := dc loop step psrr startup noise trim
 
 .PHONY: all typical test check lock clean blocks crossings crossing-runs layout layout-png model datasheet bursts
 
 all: typical
 
-# typical results table at tt, with ldo_ea extracted from its layout
+# typical results table at tt, with the drawn blocks extracted from their layouts
 typical: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
@@ -36,21 +36,26 @@ build/model/ldo.osdi: model/ldo.va
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 
-# ldo_ea layout from its Magic script. Magic leaves a failed script without an error status,
-# so the target checks that the GDS was written.
+# drawn blocks from their Magic scripts. Magic leaves a failed script without an error status,
+# so each target checks that the GDS was written.
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+DRAWN := ldo_ea ldo_div ldo_trim
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
 	@test -f "$(MAGICRC)" || { echo "layout: no sky130A.magicrc under PDK_ROOT" >&2; exit 1; }
 	@mkdir -p build/layout
-	@rm -f build/layout/ldo_ea.gds
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ldo_ea.tcl < /dev/null > ldo_ea.log 2>&1; \
-	  test -s ldo_ea.gds || { tail -n 20 ldo_ea.log; echo "layout: layout/ldo_ea.tcl wrote no GDS" >&2; exit 1; }
+	@rm -f build/layout/$*.gds
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1; \
+	  test -s $*.gds || { tail -n 20 $*.log; echo "layout: layout/$*.tcl wrote no GDS" >&2; exit 1; }
 
 # picture of the layout for the documents, drawn with KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: layout
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/ldo_ea.gds doc/ldo_ea_layout.png
+	@for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 lock:
 	$(SIGNOFF) lock
@@ -103,13 +108,15 @@ build/crossings/ldo/%.log:
 DATASHEET_VENV := build/datasheet-venv
 DATASHEET_PACKAGES := numpy scipy matplotlib
 
-datasheet: build/layout/ldo_ea.gds $(DATASHEET_VENV)/installed
+DRAWN_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+datasheet: $(DRAWN_GDS) $(DATASHEET_VENV)/installed
 	@start=$$(date +%s); \
 	  PATH="$(CURDIR)/$(DATASHEET_VENV)/bin:$$PATH" $(DATASHEET_VENV)/bin/python -m revrail.datasheet --signoff $(SIGNOFF) || exit 1; \
 	  echo "datasheet wall time: $$(( $$(date +%s) - start )) s"
 
-build/layout/ldo_ea.gds: layout/ldo_ea.tcl
-	@$(MAKE) --no-print-directory layout
+build/layout/%.gds: layout/%.tcl
+	@$(MAKE) --no-print-directory layout-$*
 
 $(DATASHEET_VENV)/installed:
 	$(PYTHON) -m venv $(DATASHEET_VENV)
@@ -118,7 +125,7 @@ $(DATASHEET_VENV)/installed:
 
 # Seeded load bursts through the Verilog-A model, refitted at each corner, not part of make check.
 # The table is written even when a corner fails, and the target then ends non-zero.
-bursts: build/layout/ldo_ea.gds build/model/ldo.osdi $(DATASHEET_VENV)/installed
+bursts: $(DRAWN_GDS) build/model/ldo.osdi $(DATASHEET_VENV)/installed
 	@start=$$(date +%s); status=0; \
 	  PATH="$(CURDIR)/$(DATASHEET_VENV)/bin:$$PATH" $(DATASHEET_VENV)/bin/python -m revrail.bursts --signoff $(SIGNOFF) || status=$$?; \
 	  echo "bursts wall time: $$(( $$(date +%s) - start )) s"; exit $$status

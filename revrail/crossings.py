@@ -98,7 +98,8 @@ BENCHES = {
         limits=(Limit(("pm_deg",), "min", 45, "deg"),),
         loads=True),
     "ldo_div_dc": Bench(
-        shown=("ratio_error_ppm", "rtot_ohm", "rth_fb_ohm", "noise_ratio", "ratio_sigma_pct")),
+        shown=("ratio_error_ppm", "rtot_ohm", "rth_fb_ohm", "rtap_ohm", "noise_ratio", "ratio_sigma_pct"),
+        limits=(Limit(("rtap_ohm",), "max", 3000, "ohm"),)),
     "ldo_ea_loop": Bench(
         shown=("vout_v", "vos_mv", "vsd1_v", "vsd5_v", "itail_ua", "vsd7_v"),
         limits=(Limit(("vout_v",), "within", 0.015, "V", centre=1.0),

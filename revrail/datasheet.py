@@ -35,7 +35,7 @@ NOISE_SPOT = 1e5
 GATE_CEILING = 1.45
 
 CONFIG = "signoff/ldo.toml"
-AREA_CONFIG = "signoff/ldo_ea.toml"
+DRAWN = ("ldo_ea", "ldo_div", "ldo_trim")
 LIMITS = "signoff/ldo.limits.toml"
 RUNS = "build/datasheet"
 
@@ -65,7 +65,7 @@ class Run:
 
     def command(self, root, signoff="signoff", schematic=False):
         if self.bench == "lvs":
-            return [signoff, "run", AREA_CONFIG, "--only", "lvs", "--out", self.folder(root), "-j", "1"]
+            return [signoff, "run", f"signoff/{self.name}.toml", "--only", "lvs", "--out", self.folder(root), "-j", "1"]
         words = [signoff, "sim", CONFIG, self.bench, "--corner", self.corner, *self.options,
                  "--out", self.folder(root), "-j", "1"]
         return words + ["--schematic"] if schematic else words
@@ -78,8 +78,8 @@ def planned_runs():
         runs.append(Run(f"{corner}/line", "dc", corner,
                         ("--samples", "0", "--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in LINE_VDD))))
         runs += [Run(f"{corner}/{bench}", bench, corner)
-                 for bench in ("loop", "step", "psrr", "startup", "noise", "model")]
-    runs.append(Run("ldo_ea", "lvs"))
+                 for bench in ("loop", "step", "psrr", "startup", "noise", "model", "trim")]
+    runs += [Run(cell, "lvs") for cell in DRAWN]
     return runs
 
 
@@ -116,14 +116,14 @@ def view_of(run, root):
     """extracted, schematic or layout, from the netlists that signoff wrote for the run."""
     if run.bench == "lvs":
         return LAYOUT
-    # signoff marks every ldo.toml figure schematic in values.csv, even with ldo_ea extracted,
-    # so the view is read from the netlists of the run instead.
+    # signoff marks every ldo.toml figure schematic in values.csv, even with the drawn blocks
+    # extracted, so the view is read from the netlists of the run instead.
     netlists = os.path.join(run.folder(root), "netlists")
-    if os.path.isfile(os.path.join(netlists, "ldo_ea.spice")):
+    if all(os.path.isfile(os.path.join(netlists, f"{cell}.spice")) for cell in DRAWN):
         return "extracted"
-    if os.path.isfile(os.path.join(netlists, "ldo_ea.schematic.spice")):
+    if all(os.path.isfile(os.path.join(netlists, f"{cell}.schematic.spice")) for cell in DRAWN):
         return "schematic"
-    raise DatasheetError(f"{netlists}: no ldo_ea netlist, the run did not finish")
+    raise DatasheetError(f"{netlists}: no netlist of every drawn block, the run did not finish")
 
 
 # values.csv
@@ -245,6 +245,27 @@ def spec_figures(values, corner):
     return figures
 
 
+TRIM_PRINTED = ("code16_err_mv", "ratio16_err_steps", "open_trim4_mv", "open_trim0_mv", "msb_glitch_mv")
+
+
+def trim_figures(values, corner, log):
+    figures = {}
+    for load in LOADS:
+        name = LOAD_NAMES[load]
+        row = "trimmed_error_light" if load == LOADS[0] else "trimmed_error_heavy"
+        sample_count(values, row, corner)
+        low, high = sorted(pick(values, row, corner, statistic=True))
+        figures[f"trimmed_mean_{name}"] = (low + high) / 2
+        figures[f"trimmed_3sigma_{name}"] = (high - low) / 2
+        figures[f"trimmed_worst_{name}"] = max(abs(low), abs(high))
+    figures["trim_step_min"] = pick(values, "trim_step_min", corner)[0]
+    figures["trim_step_max"] = pick(values, "trim_step_max", corner)[0]
+    figures["trim_range_below"] = pick(values, "trim_range_below", corner)[0]
+    figures["trim_range_above"] = pick(values, "trim_range_above", corner)[0]
+    figures.update(read_values(log, TRIM_PRINTED))
+    return figures
+
+
 def psrr_figures(path):
     rejection = read_rejection(path, PSRR_FREQUENCIES.values())
     return {f"psrr_{name}": rejection[at] for name, at in PSRR_FREQUENCIES.items()}
@@ -291,6 +312,9 @@ def corner_figures(root, corner):
 
     model = os.path.join(root, corner, "model", "spec", "model", corner, "command.log")
     figures.update(read_values(model, MODEL_FIGURES))
+    trim = os.path.join(root, corner, "trim", "spec")
+    figures.update(trim_figures(read_values_csv(os.path.join(trim, "values.csv")), corner,
+                                os.path.join(trim, "trim", corner, "command.log")))
 
     names = ["vg_v", "vsd1_v", "vsd5_v", "vsd7_v"]
     light = read_values(os.path.join(bench_folder(root, corner, "dc", 1e-4), "run.log"), names)
@@ -304,14 +328,14 @@ def corner_figures(root, corner):
     return figures
 
 
-def drawn_area(path):
+def drawn_area(path, cell):
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: missing")
     try:
         with open(path) as handle:
             report = json.load(handle)
         status = report["checks"]["lvs"]["status"]
-        area = float(report["figures"]["ldo_ea.area_um2"])
+        area = float(report["figures"][f"{cell}.area_um2"])
     except (ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: no LVS result or drawn area ({error})") from None
     if status != "pass":
@@ -385,7 +409,26 @@ def catalogue():
         add(f"ibias_startup_{name}", "transient", "Bias current after start-up", text, "uA", 2, "startup",
             ("bias_startup",))
 
-    add("area", "layout", "Drawn area of ldo_ea", "", "um2", 1, "ldo_ea")
+    for cell in DRAWN:
+        add(f"area_{cell}", "layout", f"Drawn area of {cell}", "", "um2", 1, cell)
+
+    for load in LOADS:
+        name, text = LOAD_NAMES[load], LOAD_TEXT[load]
+        samples = f"{text}, {SAMPLES} samples"
+        add(f"trimmed_mean_{name}", "trim", "Trimmed output error, mean", samples, "mV", 2, "trim")
+        add(f"trimmed_3sigma_{name}", "trim", "Trimmed output error, 3 sigma", samples, "mV", 2, "trim")
+        add(f"trimmed_worst_{name}", "trim", "Trimmed output error, |mean| + 3 sigma", samples, "mV", 2, "trim",
+            ("trimmed_error_light" if load == LOADS[0] else "trimmed_error_heavy",), magnitude=True)
+    add("trim_step_min", "trim", "Smallest step", "0.1 mA", "mV", 3, "trim", ("trim_step_min",))
+    add("trim_step_max", "trim", "Largest step", "0.1 mA", "mV", 3, "trim", ("trim_step_max",))
+    add("trim_range_below", "trim", "Output below 1.0 V at code 0", "0.1 mA", "mV", 2, "trim", ("trim_range_below",))
+    add("trim_range_above", "trim", "Output above 1.0 V at code 31", "0.1 mA", "mV", 2, "trim", ("trim_range_above",))
+    add("code16_err_mv", "trim", "Output error at code 16", "0.1 mA", "mV", 2, "trim")
+    add("ratio16_err_steps", "trim", "Ratio at code 16 against 0.6", "", "steps", 3, "trim", ("trim_code16_ratio",))
+    add("open_trim4_mv", "trim", "Output change with trim4 open", "code 16, 0.1 mA", "mV", 3, "trim")
+    add("open_trim0_mv", "trim", "Output change with trim0 open", "code 16, 0.1 mA", "mV", 3, "trim")
+    add("msb_glitch_mv", "trim", "Excursion when the code steps 15 to 16 and back", "0.1 mA, 10 ns edges", "mV", 1,
+        "trim")
 
     add("undershoot_err_pct", "model", "Undershoot error, model against transistors", "0.1 to 10 mA in 1 us", "%", 2,
         "model", ("model_undershoot",))
@@ -445,7 +488,7 @@ def summarize(by_corner, views=None):
             raise DatasheetError(f"{corner}: figures {', '.join(sorted(unknown))} are not in the catalogue")
     rows = []
     for key, figure in FIGURES.items():
-        corners = (LAYOUT,) if figure.run == "ldo_ea" else CORNERS
+        corners = (LAYOUT,) if figure.run in DRAWN else CORNERS
         present = [corner for corner in corners if key in by_corner.get(corner, {})]
         if not present:
             continue
@@ -500,7 +543,7 @@ def read_electrical(path):
             if None in line or line["key"] not in FIGURES:
                 raise DatasheetError(f"{path}: unknown or ragged line {line.get('key')}")
             figure = FIGURES[line["key"]]
-            corners = (LAYOUT,) if figure.run == "ldo_ea" else CORNERS
+            corners = (LAYOUT,) if figure.run in DRAWN else CORNERS
             values = {}
             for corner in corners:
                 text = line[corner]
@@ -549,7 +592,7 @@ def collect(root, out, signoff="signoff", schematic=False):
     for run in runs:
         kind_views.setdefault(run.kind, set()).add(views[run.name])
     by_corner = {corner: corner_figures(root, corner) for corner in CORNERS}
-    by_corner[LAYOUT] = {"area": drawn_area(os.path.join(root, "ldo_ea", "report.json"))}
+    by_corner[LAYOUT] = {f"area_{cell}": drawn_area(os.path.join(root, cell, "report.json"), cell) for cell in DRAWN}
     rows = summarize(by_corner, {kind: " and ".join(sorted(found)) for kind, found in kind_views.items()})
     missing = set(FIGURES) - {row.figure.key for row in rows}
     if missing:
@@ -726,10 +769,12 @@ PLOTS_MADE = {
     "loop": Plot("loop", "Loop gain and phase, broken between vout and sns.", "loop"),
     "psrr": Plot("psrr", "Supply rejection at 10 mA.", "psrr"),
     "noise": Plot("noise", "Output noise density with the reference path noiseless.", "noise"),
+    "trim": Plot("trim", "Output voltage against the trim code at 0.1 mA, each corner at its own temperature and "
+                 "supply, without mismatch.", "trim"),
 }
 
 VIEW_TEXT = {
-    "extracted": "ldo_ea extracted from its layout and the other blocks from their schematics",
+    "extracted": "ldo_ea, ldo_div and ldo_trim extracted from their layouts and the other blocks from their schematics",
     "schematic": "every block from its schematic",
 }
 
@@ -872,7 +917,7 @@ def render(template, rows, runs, limits, pending, crossings, doc):
     return HEADLINE + "\n\n" + text
 
 
-def render_document(doc, limits_path=LIMITS, pending="signoff/pending", crossings=None):
+def render_document(doc, limits_path=LIMITS, pending="signoff/pending", crossings=None, config_path=CONFIG):
     template_path = os.path.join(doc, "datasheet.template.md")
     if not os.path.isfile(template_path):
         raise DatasheetError(f"{template_path}: missing")
@@ -880,7 +925,10 @@ def render_document(doc, limits_path=LIMITS, pending="signoff/pending", crossing
         template = handle.read()
     rows = read_electrical(os.path.join(doc, "datasheet", "electrical.csv"))
     runs = read_runs(os.path.join(doc, "datasheet", "runs.csv"))
-    text = render(template, rows, runs, read_limits(limits_path), pending,
+    # the trim rows are the project's own, in the configuration beside the locked limits
+    limits = read_limits(limits_path)
+    limits["spec"] = limits.get("spec", []) + read_limits(config_path).get("spec", [])
+    text = render(template, rows, runs, limits, pending,
                   crossings or os.path.join(doc, "crossings.md"), doc)
     with open(os.path.join(doc, "datasheet.md"), "w") as handle:
         handle.write(text)
@@ -918,6 +966,22 @@ def noise_curves(root):
             table = read_table(os.path.join(bench_folder(root, corner, "noise", load), "noise.dat"),
                                ["frequency", "onoise_spectrum"])
             curves[(corner, load)] = (table["frequency"], table["onoise_spectrum"])
+    return curves
+
+
+def trim_curves(root):
+    curves = {}
+    for corner in CORNERS:
+        path = os.path.join(bench_folder(root, corner, "trim"), "sweep.csv")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: missing")
+        try:
+            table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+        except ValueError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        if table.shape != (32, 2) or not np.array_equal(table[:, 0], np.arange(32)):
+            raise DatasheetError(f"{path}: not 32 codes in order")
+        curves[corner] = (table[:, 0], table[:, 1])
     return curves
 
 
@@ -1003,6 +1067,19 @@ def plot_noise(curves, path, note):
     save(figure, path, note)
 
 
+def plot_trim(curves, path, note):
+    figure, (axis,) = new_figure()
+    for corner, (codes, vout) in curves.items():
+        axis.plot(codes, vout * 1e3 - 1e3, marker=".", color=COLOURS.get(corner), label=corner, linewidth=1)
+    axis.axhline(0, color="0.5", linewidth=0.5)
+    axis.axvline(16, color="0.5", linewidth=0.5)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("vout - 1.0 V (mV)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, path, note)
+
+
 def plot_all(root, out):
     views = {}
     for run in planned_runs():
@@ -1012,6 +1089,7 @@ def plot_all(root, out):
     plot_loop(loop_curves(root), os.path.join(out, "loop.png"), run_note("loop", views["loop"]))
     plot_psrr(psrr_curves(root), os.path.join(out, "psrr.png"), run_note("psrr", views["psrr"]))
     plot_noise(noise_curves(root), os.path.join(out, "noise.png"), run_note("noise", views["noise"]))
+    plot_trim(trim_curves(root), os.path.join(out, "trim.png"), run_note("trim", views["trim"]))
 
 
 def main(arguments=None):
@@ -1021,7 +1099,7 @@ def main(arguments=None):
     parser.add_argument("--runs", default=RUNS, help="folder of the run folders")
     parser.add_argument("--doc", default=DOC, help="folder of the template and the document")
     parser.add_argument("--signoff", default=os.environ.get("SIGNOFF", "signoff"), help="the signoff command")
-    parser.add_argument("--schematic", action="store_true", help="run ldo_ea from its schematic")
+    parser.add_argument("--schematic", action="store_true", help="run the drawn blocks from their schematics")
     parser.add_argument("--jobs", type=int, default=3, help="runs at once")
     args = parser.parse_args(arguments)
     unknown = set(args.steps) - {"simulate", "collect", "plot", "render"}

@@ -191,23 +191,30 @@ def test_view_comes_from_the_netlists(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.view_of(run, str(tmp_path))
     (netlists / "ldo_ea.spice").write_text("")
+    (netlists / "ldo_div.spice").write_text("")
+    with pytest.raises(DatasheetError):
+        datasheet.view_of(run, str(tmp_path))
+    (netlists / "ldo_trim.spice").write_text("")
     assert datasheet.view_of(run, str(tmp_path)) == "extracted"
     shutil.rmtree(netlists)
     netlists.mkdir()
-    (netlists / "ldo_ea.schematic.spice").write_text("")
+    for cell in ("ldo_ea", "ldo_div", "ldo_trim"):
+        (netlists / f"{cell}.schematic.spice").write_text("")
     assert datasheet.view_of(run, str(tmp_path)) == "schematic"
 
 
 def test_drawn_area_needs_a_passing_lvs(tmp_path):
     path = tmp_path / "report.json"
     path.write_text('{"checks": {"lvs": {"status": "pass"}}, "figures": {"ldo_ea.area_um2": 6798.7}}')
-    assert datasheet.drawn_area(str(path)) == 6798.7
+    assert datasheet.drawn_area(str(path), "ldo_ea") == 6798.7
+    with pytest.raises(DatasheetError):
+        datasheet.drawn_area(str(path), "ldo_div")
     path.write_text('{"checks": {"lvs": {"status": "fail"}}, "figures": {"ldo_ea.area_um2": 6798.7}}')
     with pytest.raises(DatasheetError):
-        datasheet.drawn_area(str(path))
+        datasheet.drawn_area(str(path), "ldo_ea")
     path.write_text('{"checks": {}')
     with pytest.raises(DatasheetError):
-        datasheet.drawn_area(str(path))
+        datasheet.drawn_area(str(path), "ldo_ea")
 
 
 def test_every_run_has_its_own_folder_and_one_core():
