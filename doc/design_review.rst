@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Findings D1 to D4 and T5 were made on the signed-off circuit and on the plan for the trim and power-down, and led to the mirror and filter on the specified devices. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from the runs of ``make datasheet``, which run the testbenches of ``signoff/ldo.toml`` at the three corners with ldo_ea extracted from its layout, unless another run is named.
+Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Findings D1 to D4 and T1 to T5 were made on the signed-off circuit and on the plan for the trim and power-down. D1 to D4 and T5 led to the mirror and filter on the specified devices, and T1 to T4 to the trim. T6 was found while the trim was built. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from the runs of ``make datasheet``, which run the testbenches of ``signoff/ldo.toml`` at the three corners with ldo_ea, ldo_div and ldo_trim extracted from their layouts, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,8 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - Phase-margin budget with one pole and the wrong corner
      - At ff_hot and 0.1 mA the output pole falls near 10 MHz while the unity-gain frequency rises; the fb, mirror, Miller and Rz poles were left out.
      - high
-     - Unity-gain frequency near 2.5 MHz at tt (2.46 MHz), every pole budgeted at ff_hot and 0.1 mA. No feed-forward capacitor was needed.
-     - loop bench at every corner and both loads, with unity-gain frequency and gain margin printed. Worst phase margin 90.0 degrees at ff_hot, 0.1 mA, on the extracted ldo_ea. ``make crossings`` runs the loop at ff_hot with 1.7 V (90.0 degrees) and ldo_comp_loop at every crossing, the least 91.5 degrees (doc/crossings.md).
+     - Unity-gain frequency near 2.5 MHz at tt (2.56 MHz), every pole budgeted at ff_hot and 0.1 mA. The amplifier needed no feed-forward capacitor. The divider has one since the trim was added (T6).
+     - loop bench at every corner and both loads, with unity-gain frequency and gain margin printed. Worst phase margin 90.5 degrees at ff_hot, 0.1 mA, with the drawn blocks extracted. ``make crossings`` runs the loop at ff_hot with 1.7 V (90.4 degrees) and ldo_comp_loop at every crossing, the least 92.1 degrees (doc/crossings.md).
    * - R3
      - A failed simulation could read as a pass
      - A transient stopped by "timestep too small" leaves a partial waveform whose last sample passes as the final value; an AC deck can sit at a non-regulating operating point.
@@ -54,13 +54,13 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - Without the compensation, the pass gate and the load, the loop oscillates or sits at vg = 0.6 V.
      - medium
      - The analog configuration of ldo_ea reuses the whole-regulator dc deck.
-     - ``signoff run signoff/ldo_ea.toml``, whose output_error row runs the whole-regulator dc deck on the extracted ldo_ea at every corner (worst +5.14 mV at ff_hot, 0.1 mA) and ends in SIGNOFF PASS.
+     - ``signoff run signoff/ldo_ea.toml``, whose output_error row runs the whole-regulator dc deck on the extracted ldo_ea at every corner (worst +5.14 mV at ff_hot, 0.1 mA, before the trim) and ends in SIGNOFF PASS. With the trim, ``signoff run signoff/ldo_div.toml`` holds the drawn divider to the same row (6.74 mV at the worst, ff_hot and 0.1 mA).
    * - R8
      - The noise stretch row had no budget
      - Divider and pair give about 48 nV/rtHz at vout, about 107 uVrms over twice a 2.5 MHz unity-gain frequency.
      - low
      - Noise line in the budget, weak-inversion pair.
-     - noise bench at every corner and both loads. The stretch row is met at every corner and both loads, the worst 96.0 uVrms at ff_hot and 0.1 mA on the extracted ldo_ea. The first circuit gave 152 uVrms at tt and 178 uVrms at ff_hot.
+     - noise bench at every corner and both loads. The stretch row is met at every corner and both loads, the worst 93.5 uVrms at ff_hot and 0.1 mA with the drawn blocks extracted (96.0 uVrms before the trim). The first circuit gave 152 uVrms at tt and 178 uVrms at ff_hot.
    * - R9
      - Pass-device threshold at ss_cold
      - A hand estimate put vg above 1.42 V at W = 1.5 mm; a single-device run contradicted it.
@@ -72,7 +72,7 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - At tt and 0.1 mA, M3 and M4 gave 81 % of the output noise power at 100 kHz, with gm3 = 68 uS against gm1 = 74 uS a side.
      - high
      - An 11.6 kOhm res_high_po source resistor under each mirror and sink unit; tail 20 uA, second stage 40 uA, Cc 4.5 pF, a filtered vbp. With the mirror now three 8.25/1.2 um nfet_01v8 fingers a side (D1), gm3,eff/gm1 is 0.355 at tt. The mirror's flicker noise gives it 44 % of the noise power at 100 kHz, while the integrated noise fell. M6 is 0.5 % under the rule's width.
-     - noise bench at every corner (86.4 / 74.8 uVrms at tt); per-device noise record at 100 kHz in doc/design_notes.md, before and after; output_error row; ldo_ea_m6 block testbench for the M6 width.
+     - noise bench at every corner (82.9 / 72.6 uVrms at tt); per-device noise record at 100 kHz in doc/design_notes.md, before and after; output_error row; ldo_ea_m6 block testbench for the M6 width.
    * - C2
      - ldo_comp had no ground pin
      - The body of Rz and the wire estimate of its inner node were tied to vg.
@@ -139,9 +139,39 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - low
      - revrail/records.py owns the readers and plots that both use.
      - tests/test_records.py, which checks the package's import graph for cycles.
+   * - T1
+     - The trim section gave 1.7 mV steps at vout
+     - A 1.6 kOhm section at 20.8 uA holds 33 mV, 1.04 mV a step at fb and 1.65 to 1.83 mV at vout, because a step at fb moves vout by 1/beta times as much.
+     - high
+     - A section of two 3.2 um sub-units (1.0 kOhm, 2.5 % of the string unloaded, 2.2 % loaded by the 6.4 kOhm segment string), taken from the units on either side of the 0.6 point. The split units are 0.6 um longer than a unit less a sub-unit and a head, which balances the segments' loading at code 16.
+     - trim bench rows trim_step_min and trim_step_max (1.095 to 1.190 mV over the corners), trim_range_below and trim_range_above (17.39 to 17.82 mV below and 17.61 to 17.71 mV above), and trim_code16_ratio (-0.016 steps at the worst).
+   * - T2
+     - Circuit faults have nowhere to land once every block is drawn
+     - cc_to_vss and bias_resistor_wide patch ip/ldo_comp.sp and ip/ldo_bias.sp. Once those blocks carry layout keys, only LVS reads the patched netlists.
+     - high
+     - ldo_comp and ldo_bias are still simulated from their schematics, so both faults still reach the phase margin and iq rows. The new blocks' faults are layout faults, an upper unit wired into the lower leg of ldo_div and two levels of the tree swapped in ldo_trim, each built with ``make layout-BLOCK`` and caught by LVS. A circuit fault in a block drawn later must patch its netlist and its script alike.
+     - faults check of ``signoff/ldo.toml`` (cc_to_vss, bias_resistor_wide), ``signoff/ldo_div.toml`` (div_upper_in_lower) and ``signoff/ldo_trim.toml`` (trim_levels_swapped). Open for ldo_comp and ldo_bias until they are drawn.
+   * - T3
+     - ``reset`` undoes the trim search's temperature
+     - ngspice 45, nfet_01v8 diode at 1 uA, deck at -40 C: Vgs 0.7151 V, 0.6694 V after ``option temp=27``, 0.7151 V again after ``reset``.
+     - medium
+     - The trim bench changes the supply, the load and the pins with ``alter``, never with ``alterparam`` and ``reset``, and sets ``option temp`` before every analysis. It prints the bias current at the trim point and compares it with a second process whose deck is at 27 C, and refuses the run beyond 0.5 %.
+     - trim bench (ibias_witness_pct 0 in every sample at every corner; the bias current at the trim point is 3.99 to 4.85 uA at ss_cold, against 3.59 uA at -40 C); tests/test_trim.py, which checks the temperature before every analysis of the control script.
+   * - T4
+     - A floating or mid-level trim pin opens the loop
+     - An nfet_01v8 switch passing 0.6 V needs its gate above about 1.44 V at ss_cold, and a minimum inverter switches at 0.82 to 0.98 V. A pin between them leaves both switches of its level off.
+     - medium
+     - Two inverters a pin drive both switches of a level at full swing. A pfet_01v8 of 0.42/10 um holds trim4 high and two nfet_01v8 of 0.42/15 um in series hold each other pin low.
+     - trim bench figures open_trim4_mv and open_trim0_mv (0.000 mV at every corner) and msb_glitch_mv (4.7 to 5.4 mV when every pin changes at once from code 15 to 16 and back with 10 ns edges).
    * - T5
      - The bias filter lost a third of its capacitance on pfet_01v8
      - A 10/10 um pfet_01v8 unit at the bias's source-gate voltage gives 0.46 to 0.50 pF where the low-threshold unit gave 0.73 pF, so 24 units make 11 to 12 pF.
      - low
      - 42 pfet_01v8 units, 19.4 pF at ff_hot, 20.0 pF at tt and 21.3 pF at ss_cold, and a 25 kOhm resistor from the bias diode to vbp.
      - ldo_bias_filter block testbench at every corner and crossing, held to 17 pF by ``make crossings`` (18.5 pF at the least); noise bench at every corner; startup bench (worst 10.24 us).
+   * - T6
+     - The switch tree loads the divider's tap
+     - The tree puts 1.3 pF on the trim section and the layout about 0.5 pF more. With the string's 9.6 kOhm that is a pole near 10 MHz in the feedback factor, which took the phase margin at ff_hot and 0.1 mA to 77.5 degrees and the noise there to 114.2 uVrms, over the 100 uVrms stretch row (ldo_ea and ldo_trim extracted).
+     - medium
+     - A 2.45 pF MIM capacitor in ldo_div from th to sns, near 1.5 times the capacitance below th, which keeps the ratio flat with frequency. Its bottom plate is on sns.
+     - loop and noise benches at every corner: worst phase margin 90.5 degrees, noise 73.4 to 93.5 uVrms at 0.1 mA; the comparison of capacitors in doc/design_notes.md.

@@ -1,8 +1,8 @@
 # rev-rail
 
-rev-rail is a capacitor-less 1.0 V low-dropout regulator for the clock-recovery PLL of an optical-link transceiver, designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. It is designed to keep its output within ±15 mV of 1.0 V untrimmed, over process, supply, temperature (-40 to 105 C) and mismatch, and the results below show how far the schematic meets that.
+rev-rail is a capacitor-less 1.0 V low-dropout regulator for the clock-recovery PLL of an optical-link transceiver, designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. It is designed to keep its output within ±15 mV of 1.0 V untrimmed, over process, supply, temperature (-40 to 105 C) and mismatch, and within ±3 mV once each part is trimmed at 27 C through five pins. The results below show how far the design meets that.
 
-A two-stage Miller error amplifier drives the gate of a native NMOS source follower whose drain is the supply. A five-unit poly divider of ratio 0.6 feeds the output back to the amplifier's inverting input, and a beta-multiplier biases every stage.
+A two-stage Miller error amplifier drives the gate of a native NMOS source follower whose drain is the supply. A five-unit poly divider of ratio 0.6 feeds the output back to the amplifier's inverting input through a five-bit trim selector, which taps a short section of the divider around the 0.6 point, and a beta-multiplier biases every stage.
 
 ```
  vin ───┬───────────────┬─────────────────────────────────┐
@@ -11,38 +11,44 @@ A two-stage Miller error amplifier drives the gate of a native NMOS source follo
                         ▲   ▲    │             │                             │
       vref (inp) ───────┘   │    n1 ── ldo_comp (Rz, Cc)                     sns, tied to vout at the load
                             │                                                │
-                            └──── fb (inm) ◄──── ldo_div (2 over 3) ◄────────┘
+                            └── fb (inm) ◄── ldo_trim ◄── ldo_div (2 over 3) ◄──┘
+                                                ▲   th, tl
+                                        trim4..trim0
 ```
 
 ## Results
 
-ldo_ea is drawn in Magic and extracted, and the other four blocks are simulated from their schematics. Every figure below comes from the runs of `make datasheet`, which runs each testbench with `signoff sim signoff/ldo.toml` at the three corners with ldo_ea extracted from its layout, unless its source says schematic. `signoff run signoff/ldo.toml`, which `make check` makes, runs the same testbenches and holds them to the limits. The schematic figures come from `signoff sim signoff/ldo.toml dc --schematic --corner CORNER`. The reports of the sign-off runs are `build/signoff/ldo/report.json` and `build/signoff/ldo_ea/report.json`, and a table is printed by `python3 -m revrail.table --config signoff/ldo.toml build/signoff/ldo/spec/values.csv`. The table gives each row's view from the layout keys of the configuration. The output error is the mean minus and plus three sigma of 30 fixed-seed mismatch samples. A row given at tt only is specified at the typical corner alone.
+ldo_ea, ldo_div and ldo_trim are drawn in Magic and extracted, and the other three blocks are simulated from their schematics. Every figure below comes from the runs of `make datasheet`, which runs each testbench with `signoff sim signoff/ldo.toml` at the three corners with the drawn blocks extracted from their layouts, unless its source says schematic. `signoff run signoff/ldo.toml`, which `make check` makes, runs the same testbenches and holds them to the limits. The schematic figures come from `signoff sim signoff/ldo.toml dc --schematic --corner CORNER`. The reports of the sign-off runs are `build/signoff/NAME/report.json` for each configuration, and a table is printed by `python3 -m revrail.table --config signoff/ldo.toml build/signoff/ldo/spec/values.csv`. The table gives each row's view from the layout keys of the configuration. The output error is the mean minus and plus three sigma of 30 fixed-seed mismatch samples. A row given at tt only is specified at the typical corner alone. The trim rows are the project's own, in `signoff/ldo.toml`, and every row is judged at code 16 except the trimmed error.
 
 | Row | Load | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | Output voltage | 0.1 / 10 mA | extracted | 1.0002 / 0.9998 V | 1.0002 / 0.9999 V | 1.0004 / 0.9996 V | 0.985 to 1.015 V |
-| Output error, mean ± 3 sigma | 0.1 mA | extracted | -4.01 to 4.94 mV | -4.07 to 4.91 mV | -3.83 to 5.14 mV | ±15 mV (stretch ±8 mV) |
-| Output error, mean ± 3 sigma | 10 mA | extracted | -4.46 to 4.49 mV | -4.35 to 4.62 mV | -4.63 to 4.34 mV | ±15 mV (stretch ±8 mV) |
-| Output error, mean ± 3 sigma | 0.1 mA | schematic | -6.15 to 6.94 mV | -6.16 to 6.85 mV | -6.00 to 7.22 mV | ±15 mV (stretch ±8 mV) |
-| Output error, mean ± 3 sigma | 10 mA | schematic | -6.60 to 6.50 mV | -6.44 to 6.57 mV | -6.80 to 6.42 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 0.1 mA | extracted | -5.39 to 5.76 mV | -5.45 to 5.76 mV | -5.17 to 5.94 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 10 mA | extracted | -5.83 to 5.31 mV | -5.73 to 5.47 mV | -5.97 to 5.14 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 0.1 mA | schematic | -5.61 to 6.47 mV | -5.59 to 6.38 mV | -5.46 to 6.79 mV | ±15 mV (stretch ±8 mV) |
+| Output error, mean ± 3 sigma | 10 mA | schematic | -6.06 to 6.02 mV | -5.88 to 6.10 mV | -6.27 to 6.00 mV | ±15 mV (stretch ±8 mV) |
+| Trimmed output error, mean ± 3 sigma | 0.1 mA | extracted | -1.03 to 1.17 mV | -0.93 to 1.22 mV | -1.00 to 1.01 mV | ±3 mV |
+| Trimmed output error, mean ± 3 sigma | 10 mA | extracted | -1.48 to 0.72 mV | -1.21 to 0.94 mV | -1.79 to 0.20 mV | ±3 mV |
+| Trim step, smallest / largest | 0.1 mA | extracted | 1.101 / 1.180 mV | 1.106 / 1.190 mV | 1.095 / 1.170 mV | 1.0 to 1.5 mV |
+| Trim range, code 0 / code 31 | 0.1 mA | extracted | -17.70 / +17.61 mV | -17.82 / +17.67 mV | -17.40 / +17.71 mV | beyond ±15 mV |
+| Ratio at code 16 against 0.6 | | extracted | 0.000 steps | -0.016 steps | -0.015 steps | ±0.5 steps |
 | Systematic input offset | 0.1 / 10 mA | extracted | 0.126 / -0.141 mV | 0.097 / -0.071 mV | 0.242 / -0.235 mV | ±1 mV |
-| Systematic input offset | 0.1 / 10 mA | schematic | 0.130 / -0.137 mV | 0.100 / -0.068 mV | 0.247 / -0.228 mV | ±1 mV |
 | Source-drain voltage of M1 | 0.1 / 10 mA | extracted | 0.449 / 0.449 V | 0.639 / 0.639 V | 0.215 / 0.215 V | 0.15 V (budget) |
 | Source-drain voltage of M5 | 0.1 / 10 mA | extracted | 0.605 / 0.601 V | 0.302 / 0.297 V | 0.989 / 0.984 V | 0.25 V (budget) |
-| Undershoot, 0.1 to 10 mA in 1 us | | extracted | 33.8 mV | 28.4 mV | 39.5 mV | 100 mV |
-| Overshoot, 10 to 0.1 mA in 1 us | | extracted | 49.8 mV | 44.9 mV | 53.3 mV | 100 mV |
-| Verilog-A model's undershoot against the transistors | | model against extracted | -3.48 % | -2.50 % | -6.78 % | ±20 % |
-| Phase margin | 0.1 / 10 mA | extracted | 96.9 / 105.6 deg | 101.8 / 106.7 deg | 90.0 / 104.6 deg | 45 deg |
-| PSRR at 100 kHz | 10 mA | extracted | 46.0 dB | 44.5 dB | 47.9 dB | 22 dB |
-| Start-up, within 2 % from t = 0 | 0.1 / 10 mA | extracted | 8.59 / 8.84 us | 9.94 / 10.24 us | 7.24 / 7.49 us | 20 us |
+| Undershoot, 0.1 to 10 mA in 1 us | | extracted | 33.2 mV | 28.2 mV | 38.6 mV | 100 mV |
+| Overshoot, 10 to 0.1 mA in 1 us | | extracted | 49.3 mV | 44.3 mV | 52.9 mV | 100 mV |
+| Verilog-A model's undershoot against the transistors | | model against extracted | -2.77 % | -2.34 % | -4.98 % | ±20 % |
+| Phase margin | 0.1 / 10 mA | extracted | 98.0 / 106.7 deg | 103.6 / 108.4 deg | 90.5 / 105.0 deg | 45 deg |
+| PSRR at 100 kHz | 10 mA | extracted | 74.5 dB | 65.1 dB | 63.0 dB | 22 dB |
+| Start-up, within 2 % from t = 0 | 0.1 / 10 mA | extracted | 8.60 / 8.85 us | 9.96 / 10.24 us | 7.25 / 7.50 us | 20 us |
 | Bias current after start-up | 0.1 / 10 mA | extracted | 5.04 / 5.03 uA | 3.59 / 3.58 uA | 7.23 / 7.23 uA | 1 uA |
 | Quiescent current | 0.1 mA | extracted | 94.7 uA | | | 120 uA |
-| Output noise, 10 kHz to 10 MHz | 0.1 / 10 mA | extracted | 86.4 / 74.8 uVrms | 77.3 / 67.0 uVrms | 96.0 / 82.7 uVrms | 100 uVrms (stretch) |
-| Drawn area of ldo_ea | | layout | 7125.7 um2 | | | |
+| Output noise, 10 kHz to 10 MHz | 0.1 / 10 mA | extracted | 82.9 / 72.6 uVrms | 73.4 / 64.4 uVrms | 93.5 / 81.5 uVrms | 100 uVrms (stretch) |
+| Drawn area of ldo_ea / ldo_div / ldo_trim | | layout | 7125.7 / 5247.2 / 4213.2 um2 | | | |
 
-The drawn area is the figure ldo_ea.area_um2 of `signoff run signoff/ldo_ea.toml`, which ends in SIGNOFF PASS with DRC (KLayout and Magic), LVS and extraction clean and the output error met on the extracted core at the three corners. Extraction is capacitance only, so the figures on the extracted core hold no wire resistance. `doc/design_notes.md` gives a hand estimate of each strap's resistance and the offset it could cause.
+The drawn areas are the figures CELL.area_um2 of `signoff run signoff/ldo_ea.toml`, `signoff/ldo_div.toml` and `signoff/ldo_trim.toml`. Each ends in SIGNOFF PASS with DRC (KLayout and Magic), LVS and extraction clean, ldo_ea and ldo_div hold the output error on their extracted layouts and ldo_trim the phase margin, at the three corners. Extraction is capacitance only, so the figures on the extracted blocks hold no wire resistance. `doc/design_notes.md` gives a hand estimate of each strap's resistance in ldo_ea and the offset it could cause.
 
-The extracted core and the schematic give different output errors with the same seeds, because the extracted netlist holds each finger as an instance of its own and the draws fall on other devices. Both are 30-sample estimates of the same spread. The noise figure is a `.noise` estimate with the reference path noiseless. The model's row compares the undershoot of `model/ldo.va`, fitted at each corner to the blocks with ldo_ea extracted, with the transistors' on the same load step. The full electrical tables, with minimum, typical and maximum over the corners, the model's agreement, long load bursts and the main curves, are in `doc/datasheet.md`. Results at the corner crossings are in `doc/crossings.md`. The trim on pins and the power-down pin are not built yet, and each of their parts stands in `signoff/pending`.
+The extracted blocks and the schematic give different output errors with the same seeds, because the extracted netlists hold each finger as an instance of its own and the draws fall on other devices. Both are 30-sample estimates of the same spread. Adding ldo_trim moved the draws of the divider in the same way, so the untrimmed 3 sigma went from 4.48 to 5.57 mV at tt on the extracted blocks while the amplifier's offset kept its draws. The trimmed error is what remains after the trim bench has centred each sample at 27 C, 1.8 V and 0.1 mA and then moved it to the corner's own temperature and supply. The noise figure is a `.noise` estimate with the reference path noiseless. The model's row compares the undershoot of `model/ldo.va`, fitted at each corner to the blocks with the drawn blocks extracted, with the transistors' on the same load step. The full electrical tables, with minimum, typical and maximum over the corners, the model's agreement, long load bursts and the main curves, are in `doc/datasheet.md`. Results at the corner crossings are in `doc/crossings.md`. The power-down pin is not built yet, and its parts stand in `signoff/pending`.
 
 ## Ports
 
@@ -53,10 +59,11 @@ The extracted core and the schematic give different output errors with the same 
 | vref | input | 0.6 V, through 10 kOhm in every testbench |
 | vout | output | 1.0 V, 0.1 to 10 mA, 50 pF |
 | sns | input | Kelvin sense of vout for the divider |
+| trim4..trim0 | input | trim code, trim4 the MSB, static CMOS levels from vss to vin. Code 16 is the untrimmed part, and an open pin reads as its bit of code 16. Every testbench drives the pins at code 16 through 10 kOhm |
 
 ## Blocks
 
-Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes their files. The netlists are hand-written, except `ip/ldo_ea.sp`, whose repeated units are typed out by `ip/ldo_ea.py` (a test checks that the two agree). The devices are the kit's nfet_01v8, pfet_01v8, nfet_03v3_nvt, res_high_po and cap_mim_m3_1, with junction areas on every MOS and estimated wire capacitances (C elements named cw_NET) on every net that is not drawn.
+Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes their files. The netlists are hand-written, except `ip/ldo_ea.sp` and `ip/ldo_trim.sp`, whose repeated units are typed out by `ip/ldo_ea.py` and `ip/ldo_trim.py` with the device cards of `ip/cards.py` (a test checks that each pair agrees). The devices are the kit's nfet_01v8, pfet_01v8, nfet_03v3_nvt, res_high_po and cap_mim_m3_1, with junction areas on every MOS and estimated wire capacitances (C elements named cw_NET) on every net between blocks and inside the blocks that are not drawn.
 
 | Block | Ports | Contents |
 |---|---|---|
@@ -64,7 +71,8 @@ Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes
 | ldo_ea | vin vss vbp inm inp n1 vg | pair of 4 x 90/0.17 a side with the n-well on the common source, mirror of one three-finger 24.75/1.2 device a side over an 11.6 kOhm source resistor, tail of 16 units (19.7 uA), second stage of 4 three-finger units of 24.63/1.2, each over its own 11.6 kOhm resistor, against 32 units (40 uA), dummies |
 | ldo_comp | n1 vg vss | Rz of 13.7 kOhm (res_high_po, body on vss) in series with Cc of 4.5 pF (cap_mim_m3_1) |
 | ldo_pass | vin vg vout vss | six 100/0.55 nfet_03v3_nvt fingers |
-| ldo_div | sns fb vss | five 8.0 kOhm res_high_po units of 2.85 x 69 um, two above fb and three below |
+| ldo_div | sns th tl vss | five 8.0 kOhm res_high_po units of 2.85 x 69 um, two above the 0.6 point and three below. The unit on each side of the 0.6 point is split into 65.15 um and a 3.2 um sub-unit, and the two sub-units in series form the trim section th to tl (1.0 kOhm). A 2.45 pF MIM capacitor from th to sns keeps the ratio flat with frequency against the trim's capacitance. A dummy unit at each end |
+| ldo_trim | vin vss th tl trim4 trim3 trim2 trim1 trim0 fb | 32 res_high_po segments of 2.85 x 0.51 um (200 Ohm) across th and tl with a dummy at each end, a five-level tree of 62 nfet_01v8 switches of 10/0.15 um from the segment nodes to fb, two inverters a pin, a weak pull-up on trim4 and pull-downs on the other pins |
 
 The second-stage sink M6 is narrowed by 0.5 % from the published zero-offset rule, so that M6 and M7 balance at the drain voltages they really see. `doc/design_notes.md` gives the correction and the runs that found it.
 
@@ -79,8 +87,8 @@ The second-stage sink M6 is narrowed by 0.5 % from the published zero-offset rul
 | OpenVAF | compiles the Verilog-A model `model/ldo.va` for ngspice |
 | matplotlib | the datasheet's plots, installed by `make datasheet` in a venv of its own under `build/` |
 | GNU make | the build and the test command |
-| Magic (with the kit's `sky130A.magicrc`) | builds the ldo_ea layout from `layout/ldo_ea.tcl` |
-| KLayout Python module (`$PYTHON_EXE`) | draws `doc/ldo_ea_layout.png` |
+| Magic (with the kit's `sky130A.magicrc`) | builds the layouts of ldo_ea, ldo_div and ldo_trim from `layout/BLOCK.tcl`, which share the helpers of `layout/draw.tcl` |
+| KLayout Python module (`$PYTHON_EXE`) | draws `doc/BLOCK_layout.png` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `make check` prints.
 
@@ -89,13 +97,13 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Command | What it does |
 |---|---|
 | `make` | simulates every testbench at tt and prints the typical results table |
-| `make check` | the test command: pytest, then the layout and model builds, then `signoff run` on every configuration in `signoff/` (`ldo.toml` and `ldo_ea.toml`), then the pending list |
+| `make check` | the test command: pytest, then the layout and model builds, then `signoff run` on every configuration in `signoff/` (`ldo.toml`, `ldo_div.toml`, `ldo_ea.toml` and `ldo_trim.toml`), then the pending list |
 | `bash .ci/run` | installs what the checks use and runs `make check`, printing its wall time |
 | `make model` | compiles `model/ldo.va` with OpenVAF into `build/model/ldo.osdi`, which the model bench loads |
-| `make layout` | builds `build/layout/ldo_ea.gds` from `layout/ldo_ea.tcl` |
-| `make layout-png` | redraws `doc/ldo_ea_layout.png` from that GDS |
+| `make layout` | builds `build/layout/BLOCK.gds` from `layout/BLOCK.tcl` for every drawn block (`make layout-BLOCK` for one) |
+| `make layout-png` | redraws `doc/BLOCK_layout.png` from those GDS files |
 | `benches/blocks/run BENCH CORNER` | runs a block testbench of `benches/blocks/` at tt, ss_cold, ff_hot or one of the crossings that `benches/blocks/corners/make_corners.sh` writes |
-| `make datasheet` | runs the six whole-regulator testbenches at the three corners, three runs at a time, and writes `doc/datasheet.md` from its template with the tables and plots in `doc/datasheet/`. It is not part of `make check`. |
+| `make datasheet` | runs the whole-regulator testbenches at the three corners, three runs at a time, and writes `doc/datasheet.md` from its template with the tables and plots in `doc/datasheet/`. It is not part of `make check`. |
 | `make bursts` | fits the Verilog-A model afresh to the blocks at the three corners with the model bench, runs the model alone through a 5 ms seeded burst of random load steps at each, three corners at a time, and writes `doc/datasheet/bursts.csv` and `doc/datasheet/bursts.png` for the datasheet. It is not part of `make check`, and it ends non-zero when a corner fails, after writing the table. |
 | `make crossings` | runs every block testbench at each corner crossing and the whole-regulator loop and start-up testbenches at the two supply crossings, three runs at a time, then writes `doc/crossings.md`, and ends non-zero when a run gives no result |
 
@@ -103,7 +111,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/ldo.to
 
 ## Testbenches
 
-The testbenches in `benches/` are plain ngspice decks, named as the figures' prefixes in `signoff/ldo.limits.toml`, the locked copy of the specification's limits. Each feeds vref from 0.6 V through 10 kOhm and vin through 0.5 Ohm, and loads vout with 50 pF and the load set by the parameter iload.
+The testbenches in `benches/` are plain ngspice decks, named as the figures' prefixes in `signoff/ldo.limits.toml`, the locked copy of the specification's limits. Each feeds vref from 0.6 V through 10 kOhm and vin through 0.5 Ohm, drives the trim pins at code 16 through 10 kOhm from vin or vss, and loads vout with 50 pF and the load set by the parameter iload.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -113,8 +121,11 @@ The testbenches in `benches/` are plain ngspice decks, named as the figures' pre
 | psrr | AC on the supply, 10 mA | psrr_db at 100 kHz |
 | startup | supply ramp from 0 V at t = 0 to vdd at 10 us, every node at 0 V, 50 us | settle_us, ibias_ua, vpeak_v, vdip_v |
 | noise | .noise at vout, reference resistor noiseless | vn_uvrms from 10 kHz to 10 MHz |
+| trim | command bench, below | code, trimmed_err_light_mv, trimmed_err_heavy_mv, step_min_mv, step_max_mv, range_below_mv, range_above_mv, ratio16_err_steps |
 
-The bench model is a command bench, `python3 -m revrail.model_bench`, rather than a deck. At each corner it fits the Verilog-A model `model/ldo.va` to fresh runs of the five blocks, then runs the model and the transistor-level regulator on the load step of `benches/step.sp` and the supply AC run of `benches/psrr.sp`. It prints undershoot_err_pct, the model's undershoot against the transistors' in percent, with model_ and transistor_undershoot_mv, overshoot_mv and psrr_100k_db beside it, and leaves the fitted parameters in `model_parameters.json` in its run folder. The model's laws and the block runs behind each parameter are given in `doc/design_notes.md`.
+The bench trim is a command bench, `python3 -m revrail.trim`, around the deck `benches/trim.sp`. In one ngspice process for each corner and sample it searches the code bit by bit from the MSB at 27 C, 1.8 V and 0.1 mA, keeps the nearer of the last code below 1.0 V and the code above it, and then measures vout with that code at the corner's own temperature and supply at both loads. The supply, the load and the pins change with `alter`, and `option temp` is set before every analysis, because `reset` would put the deck's own temperature back. The bias current at the trim point is compared with a second process whose deck is at 27 C, and a run more than 0.5 % off is refused. Runs without mismatch also sweep all 32 codes at the corner (step, range and the ratio at code 16), leave trim4 or trim0 open (open_trim4_mv, open_trim0_mv), and step every pin at once from code 15 to 16 and back while regulating (`benches/trim_msb.sp`, msb_glitch_mv).
+
+The bench model is a command bench, `python3 -m revrail.model_bench`, rather than a deck. At each corner it fits the Verilog-A model `model/ldo.va` to fresh runs of the blocks, then runs the model and the transistor-level regulator on the load step of `benches/step.sp` and the supply AC run of `benches/psrr.sp`. It prints undershoot_err_pct, the model's undershoot against the transistors' in percent, with model_ and transistor_undershoot_mv, overshoot_mv and psrr_100k_db beside it, and leaves the fitted parameters in `model_parameters.json` in its run folder. The model's laws and the block runs behind each parameter are given in `doc/design_notes.md`.
 
 Phase margin, undershoot, overshoot, settling time, supply rejection and integrated noise are computed by the post scripts in `revrail/`. Each refuses a run that ended before its stop time, a missing or garbled table, and an AC run whose operating point is outside 1.0 V ± 15 mV or whose bias current is under 1 uA. Their tests are in `tests/`, on signals with known answers, with the project's test inputs in `tests/cases/`.
 

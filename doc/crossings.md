@@ -27,6 +27,7 @@ A result passes when the worst of its figures over both loads meets every limit 
 | ldo_bias_filter | ibias_ua | at least 1 uA |
 | ldo_bias_startup | ibias_20us_ua or ibias_20us_zero_ua | at least 1 uA |
 | ldo_comp_loop | pm_deg | at least 45 deg |
+| ldo_div_dc | rtap_ohm | at most 3000 ohm |
 | ldo_ea_loop | vout_v | within 1 V ± 0.015 V |
 | ldo_ea_loop | vos_mv | at most 1 mV in magnitude |
 | ldo_ea_loop | vsd1_v | at least 0.15 V |
@@ -44,12 +45,12 @@ All 52 results pass or are recorded.
 
 | Crossing | ldo_bias_dc | ldo_bias_filter | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | pass | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
-| ff_hot_low_vdd | pass | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
-| tt_passives_high | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| tt_passives_low | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| ss_cold_passives_low | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| ff_hot_passives_high | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| ss_cold_high_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass |
+| ff_hot_low_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass |
+| tt_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
+| tt_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
+| ss_cold_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
+| ff_hot_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
 
 ## ldo_bias_dc
 
@@ -88,45 +89,45 @@ All 52 results pass or are recorded.
 
 | Crossing | pm_deg at 0.1 / 10 mA | ugf_hz at 0.1 / 10 mA | gm_db at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 104.44 / 109.49 | 2.3978e+06 / 1.9941e+06 | 10.274 / 12.42 | pass |
-| ff_hot_low_vdd | 91.549 / 105.52 | 3.0298e+06 / 2.6426e+06 | 14.393 / 13.362 | pass |
-| tt_passives_high | 102.22 / 108.33 | 2.0326e+06 / 1.7126e+06 | 12.139 / 13.293 | pass |
-| tt_passives_low | 93.476 / 105.66 | 3.4749e+06 / 2.9828e+06 | 12.664 / 12.759 | pass |
-| ss_cold_passives_low | 95.198 / 105.28 | 3.8562e+06 / 3.2603e+06 | 11.042 / 12.37 | pass |
-| ff_hot_passives_high | 101.11 / 109.06 | 1.9151e+06 / 1.6259e+06 | 13.383 / 13.439 | pass |
+| ss_cold_high_vdd | 106.37 / 111.22 | 2.4304e+06 / 2.0145e+06 | 10.168 / 12.466 | pass |
+| ff_hot_low_vdd | 92.108 / 105.89 | 3.0104e+06 / 2.6307e+06 | 14.841 / 13.674 | pass |
+| tt_passives_high | 104.46 / 110.38 | 2.0673e+06 / 1.7346e+06 | 12.036 / 13.256 | pass |
+| tt_passives_low | 93.494 / 105.41 | 3.418e+06 / 2.9467e+06 | 13.204 / 13.283 | pass |
+| ss_cold_passives_low | 94.597 / 104.35 | 3.7516e+06 / 3.1948e+06 | 11.552 / 12.9 | pass |
+| ff_hot_passives_high | 103.92 / 111.69 | 1.9595e+06 / 1.6543e+06 | 13.288 / 13.321 | pass |
 
 ## ldo_div_dc
 
-| Crossing | ratio_error_ppm | rtot_ohm | rth_fb_ohm | noise_ratio | ratio_sigma_pct | Result |
-|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | -1.6986e-08 | 44094 | 10582 | 1 | 0.051282 | recorded |
-| ff_hot_low_vdd | -1.0214e-08 | 35834 | 8600.2 | 1 | 0.05263 | recorded |
-| tt_passives_high | 1.0658e-08 | 45544 | 10931 | 1 | 0.051118 | recorded |
-| tt_passives_low | 2.82e-08 | 34115 | 8187.7 | 1 | 0.053038 | recorded |
-| ss_cold_passives_low | -8.5487e-09 | 33030 | 7927.1 | 1 | 0.053329 | recorded |
-| ff_hot_passives_high | 1.7764e-08 | 47840 | 11482 | 1 | 0.050888 | recorded |
+| Crossing | ratio_error_ppm | rtot_ohm | rth_fb_ohm | rtap_ohm | noise_ratio | ratio_sigma_pct | Result |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | -19.274 | 44098 | 12713 | 2129.4 | 0.99628 | 0.051282 | pass |
+| ff_hot_low_vdd | -28.091 | 35828 | 11037 | 2438.1 | 0.99345 | 0.052632 | pass |
+| tt_passives_high | 9.8491 | 45541 | 13285 | 2354.8 | 0.99591 | 0.051118 | pass |
+| tt_passives_low | -28.19 | 34121 | 10177 | 1988 | 0.99467 | 0.053037 | pass |
+| ss_cold_passives_low | -58.306 | 33041 | 10242 | 2312.6 | 0.99199 | 0.053325 | pass |
+| ff_hot_passives_high | -6.2384 | 47819 | 13857 | 2380 | 0.99652 | 0.05089 | pass |
 
 ## ldo_ea_loop
 
 | Crossing | vout_v at 0.1 / 10 mA | vos_mv at 0.1 / 10 mA | vsd1_v at 0.1 / 10 mA | vsd5_v at 0.1 / 10 mA | itail_ua at 0.1 / 10 mA | vsd7_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | 1.0001 / 0.99988 | 0.068294 / -0.07091 | 0.64005 / 0.63999 | 0.5443 / 0.53952 | 14.447 / 14.436 | 0.91912 / 0.69175 | pass |
-| ff_hot_low_vdd | 1.0004 / 0.9995 | 0.25038 / -0.2972 | 0.22507 / 0.22465 | 0.73462 / 0.73021 | 27.823 / 27.807 | 0.95818 / 0.61873 | pass |
-| tt_passives_high | 1.0002 / 0.99975 | 0.11814 / -0.15035 | 0.45426 / 0.45408 | 0.60926 / 0.60461 | 17.07 / 17.059 | 0.90183 / 0.61967 | pass |
-| tt_passives_low | 1.0002 / 0.9998 | 0.14488 / -0.12085 | 0.45511 / 0.45494 | 0.58761 / 0.58295 | 23.574 / 23.559 | 0.89961 / 0.61948 | pass |
-| ss_cold_passives_low | 1.0002 / 0.99993 | 0.12399 / -0.042106 | 0.64398 / 0.64392 | 0.27971 / 0.27497 | 19.116 / 19.097 | 0.65774 / 0.4185 | pass |
-| ff_hot_passives_high | 1.0004 / 0.99955 | 0.20722 / -0.2702 | 0.2205 / 0.22013 | 1.0078 / 1.0033 | 20.736 / 20.726 | 1.226 / 0.89493 | pass |
+| ss_cold_high_vdd | 1.0001 / 0.9999 | 0.068281 / -0.070927 | 0.64005 / 0.63999 | 0.5443 / 0.53952 | 14.447 / 14.436 | 0.91909 / 0.69172 | pass |
+| ff_hot_low_vdd | 1.0005 / 0.99953 | 0.25032 / -0.29726 | 0.22507 / 0.22465 | 0.73462 / 0.73021 | 27.823 / 27.807 | 0.95814 / 0.61869 | pass |
+| tt_passives_high | 1.0002 / 0.99974 | 0.11815 / -0.15033 | 0.45426 / 0.45408 | 0.60926 / 0.60461 | 17.07 / 17.059 | 0.90184 / 0.61969 | pass |
+| tt_passives_low | 1.0003 / 0.99983 | 0.14485 / -0.12089 | 0.45511 / 0.45494 | 0.58761 / 0.58295 | 23.574 / 23.559 | 0.89958 / 0.61944 | pass |
+| ss_cold_passives_low | 1.0003 / 0.99999 | 0.12394 / -0.042167 | 0.64398 / 0.64392 | 0.27971 / 0.27497 | 19.116 / 19.097 | 0.65767 / 0.41842 | pass |
+| ff_hot_passives_high | 1.0004 / 0.99956 | 0.20721 / -0.27021 | 0.2205 / 0.22013 | 1.0078 / 1.0033 | 20.736 / 20.726 | 1.226 / 0.89492 | pass |
 
 ## ldo_ea_m6
 
 | Crossing | vg_mid_v | i7_ua | imbalance_na | units_needed | unit_w_um | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high_vdd | 1.142 | 29.244 | 0.8519 | 3.9946 | 8.2091 | recorded |
-| ff_hot_low_vdd | 0.90905 | 55.748 | 30.328 | 3.9928 | 8.1928 | recorded |
+| ss_cold_high_vdd | 1.142 | 29.244 | 0.85191 | 3.9946 | 8.2091 | recorded |
+| ff_hot_low_vdd | 0.90905 | 55.748 | 30.335 | 3.9928 | 8.1928 | recorded |
 | tt_passives_high | 1.0367 | 34.363 | 30.159 | 3.9913 | 8.183 | recorded |
 | tt_passives_low | 1.0379 | 47.496 | -50.581 | 3.999 | 8.2426 | recorded |
 | ss_cold_passives_low | 1.1592 | 38.888 | -202.49 | 4.0154 | 8.3628 | recorded |
-| ff_hot_passives_high | 0.88707 | 41.53 | 45.36 | 3.9907 | 8.1746 | recorded |
+| ff_hot_passives_high | 0.88707 | 41.53 | 45.364 | 3.9907 | 8.1746 | recorded |
 
 ## ldo_pass_dc
 
@@ -143,13 +144,13 @@ All 52 results pass or are recorded.
 
 | Crossing | pm_deg at 0.1 / 10 mA | ugf_hz at 0.1 / 10 mA | vout_op_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 102.62 / 107.91 | 2.361e+06 / 1.9788e+06 | 1.0001 / 0.99988 | pass |
-| ff_hot_low_vdd | 89.983 / 103.88 | 2.9672e+06 / 2.6146e+06 | 1.0004 / 0.99949 | pass |
+| ss_cold_high_vdd | 104.58 / 109.79 | 2.3886e+06 / 1.9969e+06 | 1.0001 / 0.9999 | pass |
+| ff_hot_low_vdd | 90.351 / 104.26 | 2.9365e+06 / 2.5962e+06 | 1.0004 / 0.9995 | pass |
 
 ## startup
 
 | Crossing | settle_us at 0.1 / 10 mA | ibias_ua at 0.1 / 10 mA | vpeak_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 9.0829 / 9.3547 | 3.7214 / 3.7188 | 1.0084 / 1.0078 | pass |
-| ff_hot_low_vdd | 8.0482 / 8.3033 | 7.0544 / 7.0507 | 1.0144 / 1.0108 | pass |
+| ss_cold_high_vdd | 9.0985 / 9.3707 | 3.7214 / 3.7188 | 1.0066 / 1.0059 | pass |
+| ff_hot_low_vdd | 8.0519 / 8.3065 | 7.0544 / 7.0507 | 1.013 / 1.0095 | pass |
 

@@ -4,7 +4,7 @@
 
 rev-rail is a capacitor-less low-dropout regulator that delivers 1.0 V to the clock-recovery PLL of an optical-link transceiver. It is designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. It is designed to hold its output within ±15 mV of 1.0 V untrimmed, over process, supply, temperature and mismatch.
 
-A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is the supply. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
+A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is the supply. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input through a five-bit trim selector (ldo_trim), which taps a short section of the divider around the 0.6 point. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
 
 ```
  vin ───┬───────────────┬─────────────────────────────────┐
@@ -13,7 +13,9 @@ A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS sou
                         ▲   ▲    │             │                             │
       vref (inp) ───────┘   │    n1 ── ldo_comp (Rz, Cc)                     sns, tied to vout at the load
                             │                                                │
-                            └──── fb (inm) ◄──── ldo_div (2 over 3) ◄────────┘
+                            └── fb (inm) ◄── ldo_trim ◄── ldo_div (2 over 3) ◄──┘
+                                                ▲   th, tl
+                                        trim4..trim0
 ```
 
 ## Pins
@@ -25,6 +27,7 @@ A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS sou
 | vref | input | 0.6 V |
 | vout | output | 1.0 V, 0.1 to 10 mA, 50 pF |
 | sns | input | Kelvin sense of vout for the divider |
+| trim4..trim0 | input | trim code, CMOS levels from vss to vin, static. Open, each pin reads as its bit of code 16 |
 
 ## Operating conditions
 
@@ -38,7 +41,7 @@ The regulator is specified at the three corners below, at loads of 0.1 and 10 mA
 
 ## Electrical characteristics
 
-Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea is simulated from its extracted layout and the other four blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
+Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, or for the trim the project's own row in `signoff/ldo.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea, ldo_div and ldo_trim are simulated from their extracted layouts and the other three blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
 
 ### DC
 
@@ -48,18 +51,18 @@ The output error is taken over 30 fixed-seed mismatch samples at each corner. It
 |---|---|---|---|---|---|---|---|---|
 | Output voltage | 0.1 mA | 1.0002 | 1.0002 | 1.0004 | V | 0.985 to 1.015 | dc | extracted |
 | Output voltage | 10 mA | 0.9996 | 0.9998 | 0.9999 | V | 0.985 to 1.015 | dc | extracted |
-| Output error, mean | 0.1 mA, 30 samples | 0.42 | 0.47 | 0.66 | mV |  | dc | extracted |
-| Output error, 3 sigma | 0.1 mA, 30 samples | 4.48 | 4.48 | 4.49 | mV |  | dc | extracted |
-| Output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 4.91 | 4.94 | 5.14 | mV | at most 15, at most 8 (stretch) | dc | extracted |
-| Output error, mean | 10 mA, 30 samples | -0.14 | 0.02 | 0.13 | mV |  | dc | extracted |
-| Output error, 3 sigma | 10 mA, 30 samples | 4.47 | 4.47 | 4.49 | mV |  | dc | extracted |
-| Output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 4.49 | 4.49 | 4.63 | mV | at most 15, at most 8 (stretch) | dc | extracted |
+| Output error, mean | 0.1 mA, 30 samples | 0.15 | 0.18 | 0.39 | mV |  | dc | extracted |
+| Output error, 3 sigma | 0.1 mA, 30 samples | 5.56 | 5.57 | 5.60 | mV |  | dc | extracted |
+| Output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 5.76 | 5.76 | 5.94 | mV | at most 15, at most 8 (stretch) | dc | extracted |
+| Output error, mean | 10 mA, 30 samples | -0.41 | -0.26 | -0.13 | mV |  | dc | extracted |
+| Output error, 3 sigma | 10 mA, 30 samples | 5.55 | 5.57 | 5.60 | mV |  | dc | extracted |
+| Output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 5.73 | 5.83 | 5.97 | mV | at most 15, at most 8 (stretch) | dc | extracted |
 | Systematic input offset | 0.1 mA | 0.097 | 0.126 | 0.242 | mV | -1 to 1 | dc | extracted |
 | Systematic input offset | 10 mA | -0.235 | -0.141 | -0.071 | mV | -1 to 1 | dc | extracted |
-| Quiescent current | 0.1 mA | 71.9 | 94.7 | 128.6 | uA | at most 120 at tt | dc | extracted |
-| Load regulation | 0.1 to 10 mA | -0.792 | -0.445 | -0.278 | mV |  | dc | extracted |
-| Line regulation | vin 1.7 to 1.95 V, 0.1 mA | -0.20 | -0.08 | -0.04 | mV/V |  | line | extracted |
-| Line regulation | vin 1.7 to 1.95 V, 10 mA | -0.01 | 0.18 | 0.47 | mV/V |  | line | extracted |
+| Quiescent current | 0.1 mA | 71.9 | 94.7 | 129.1 | uA | at most 120 at tt | dc | extracted |
+| Load regulation | 0.1 to 10 mA | -0.797 | -0.442 | -0.277 | mV |  | dc | extracted |
+| Line regulation | vin 1.7 to 1.95 V, 0.1 mA | -0.20 | -0.12 | 0.00 | mV/V |  | line | extracted |
+| Line regulation | vin 1.7 to 1.95 V, 10 mA | -0.02 | 0.18 | 0.47 | mV/V |  | line | extracted |
 
 ### Loop
 
@@ -67,22 +70,22 @@ The loop is broken between vout and sns and measured by Tian's method. The gain 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin | 0.1 mA | 90.0 | 96.9 | 101.8 | deg | at least 45 | loop | extracted |
-| Unity-gain frequency | 0.1 mA | 2.19 | 2.56 | 3.11 | MHz |  | loop | extracted |
-| Gain margin | 0.1 mA | 10.7 | 12.1 | 13.7 | dB |  | loop | extracted |
-| Phase margin | 10 mA | 104.6 | 105.6 | 106.7 | deg | at least 45 | loop | extracted |
-| Unity-gain frequency | 10 mA | 1.84 | 2.19 | 2.74 | MHz |  | loop | extracted |
-| Gain margin | 10 mA | 13.2 | 13.3 | 13.3 | dB |  | loop | extracted |
+| Phase margin | 0.1 mA | 90.5 | 98.0 | 103.6 | deg | at least 45 | loop | extracted |
+| Unity-gain frequency | 0.1 mA | 2.21 | 2.56 | 3.07 | MHz |  | loop | extracted |
+| Gain margin | 0.1 mA | 10.6 | 12.5 | 14.4 | dB |  | loop | extracted |
+| Phase margin | 10 mA | 105.0 | 106.7 | 108.4 | deg | at least 45 | loop | extracted |
+| Unity-gain frequency | 10 mA | 1.86 | 2.19 | 2.72 | MHz |  | loop | extracted |
+| Gain margin | 10 mA | 13.2 | 13.6 | 13.8 | dB |  | loop | extracted |
 
 ### Supply rejection
 
-PSRR is the ratio of v(vin) to v(vout) in an AC run on the supply.
+PSRR is the ratio of v(vin) to v(vout) in an AC run on the supply. The gates of the trim switches that are on sit at vin, and their channel capacitance couples vin into the tap, about 0.4 pF in all. The loop answers a rise at the tap by lowering vout, which opposes the amplifier's own supply path and cancels much of it at every frequency up to the unity-gain frequency. The rejection at 100 kHz therefore depends on how closely the two paths match at each corner, and the 22 dB row holds with a wide margin either way.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| PSRR | 10 mA, 10 kHz | 64.6 | 65.7 | 65.7 | dB |  | psrr | extracted |
-| PSRR | 10 mA, 100 kHz | 44.5 | 46.0 | 47.9 | dB | at least 22 | psrr | extracted |
-| PSRR | 10 mA, 1 MHz | 26.4 | 27.2 | 28.5 | dB |  | psrr | extracted |
+| PSRR | 10 mA, 10 kHz | 68.3 | 74.9 | 79.2 | dB |  | psrr | extracted |
+| PSRR | 10 mA, 100 kHz | 63.0 | 74.5 | 74.5 | dB | at least 22 | psrr | extracted |
+| PSRR | 10 mA, 1 MHz | 40.8 | 43.4 | 43.5 | dB |  | psrr | extracted |
 
 ### Noise
 
@@ -90,10 +93,34 @@ Noise is a `.noise` estimate at vout with the reference path noiseless.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Output noise density | 0.1 mA, 100 kHz | 36.8 | 39.8 | 41.6 | nV/rtHz |  | noise | extracted |
-| Output noise | 0.1 mA, 10 kHz to 10 MHz | 77.3 | 86.4 | 96.0 | uVrms | at most 100 (stretch) | noise | extracted |
-| Output noise density | 10 mA, 100 kHz | 36.8 | 39.8 | 41.6 | nV/rtHz |  | noise | extracted |
-| Output noise | 10 mA, 10 kHz to 10 MHz | 67.0 | 74.8 | 82.7 | uVrms | at most 100 (stretch) | noise | extracted |
+| Output noise density | 0.1 mA, 100 kHz | 38.0 | 41.0 | 42.9 | nV/rtHz |  | noise | extracted |
+| Output noise | 0.1 mA, 10 kHz to 10 MHz | 73.4 | 82.9 | 93.5 | uVrms | at most 100 (stretch) | noise | extracted |
+| Output noise density | 10 mA, 100 kHz | 38.0 | 41.0 | 42.9 | nV/rtHz |  | noise | extracted |
+| Output noise | 10 mA, 10 kHz to 10 MHz | 64.4 | 72.6 | 81.5 | uVrms | at most 100 (stretch) | noise | extracted |
+
+### Trim
+
+The trim code (trim4 the MSB) moves the divider's tap along a section of about 2.2 % of the string, 32 equal segments between th and tl. Code 0 gives the lowest output and code 31 the highest, and code 16 is the untrimmed part. The pins are static CMOS inputs. Each drives two inverters, which switch both transistors of its level of the tree at full swing. An open pin is held at its bit of code 16 by a weak pull, which draws 0.8 to 1.6 uA (trim4) or 1.8 to 2.1 uA (trim3 to trim0) over the corners from a pin driven to the other rail. A pin held between the rails draws supply current through its inverter and must be avoided.
+
+A part is trimmed at 27 C, 1.8 V and 0.1 mA. The trim bench searches the code bit by bit from the MSB, keeps the nearer of the last code below 1.0 V and the code above it, and then holds that code at the corner's own temperature and supply at both loads, in one ngspice process so that each mismatch sample keeps its draw. The trimmed error is what remains, with 30 fixed-seed samples at each corner. The step, the range and code 16 are from the same bench without mismatch, at the corner's own temperature and supply. The open-pin figures leave one pin undriven at code 16, and the excursion is the largest departure of vout from its settled levels when every pin changes at once from code 15 to 16 and back. The trim rows are the project's own, in `signoff/ldo.toml`.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
+|---|---|---|---|---|---|---|---|---|
+| Trimmed output error, mean | 0.1 mA, 30 samples | 0.01 | 0.07 | 0.15 | mV |  | trim | extracted |
+| Trimmed output error, 3 sigma | 0.1 mA, 30 samples | 1.00 | 1.10 | 1.10 | mV |  | trim | extracted |
+| Trimmed output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 1.01 | 1.17 | 1.22 | mV | at most 3 | trim | extracted |
+| Trimmed output error, mean | 10 mA, 30 samples | -0.79 | -0.38 | -0.13 | mV |  | trim | extracted |
+| Trimmed output error, 3 sigma | 10 mA, 30 samples | 0.99 | 1.10 | 1.10 | mV |  | trim | extracted |
+| Trimmed output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 1.21 | 1.48 | 1.79 | mV | at most 3 | trim | extracted |
+| Smallest step | 0.1 mA | 1.095 | 1.101 | 1.106 | mV | at least 1 | trim | extracted |
+| Largest step | 0.1 mA | 1.170 | 1.180 | 1.190 | mV | at most 1.5 | trim | extracted |
+| Output below 1.0 V at code 0 | 0.1 mA | 17.39 | 17.70 | 17.82 | mV | at least 15 | trim | extracted |
+| Output above 1.0 V at code 31 | 0.1 mA | 17.61 | 17.61 | 17.71 | mV | at least 15 | trim | extracted |
+| Output error at code 16 | 0.1 mA | 0.18 | 0.21 | 0.42 | mV |  | trim | extracted |
+| Ratio at code 16 against 0.6 |  | -0.016 | 0.000 | 0.000 | steps | -0.5 to 0.5 | trim | extracted |
+| Output change with trim4 open | code 16, 0.1 mA | 0.000 | 0.000 | 0.000 | mV |  | trim | extracted |
+| Output change with trim0 open | code 16, 0.1 mA | 0.000 | 0.000 | 0.000 | mV |  | trim | extracted |
+| Excursion when the code steps 15 to 16 and back | 0.1 mA, 10 ns edges | 4.7 | 5.4 | 5.4 | mV |  | trim | extracted |
 
 ### Transients
 
@@ -101,50 +128,64 @@ The load current steps from 0.1 to 10 mA at 20 us and back at 40 us, with 1 us e
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Undershoot | 0.1 to 10 mA in 1 us | 28.4 | 33.8 | 39.5 | mV | at most 100 | step | extracted |
-| Overshoot | 10 to 0.1 mA in 1 us | 44.9 | 49.8 | 53.3 | mV | at most 100 | step | extracted |
-| Start-up time, within 2 % from t = 0 | 0.1 mA, 10 us supply ramp | 7.24 | 8.59 | 9.94 | us | at most 20 | startup | extracted |
-| Start-up time, within 2 % from t = 0 | 10 mA, 10 us supply ramp | 7.49 | 8.84 | 10.23 | us | at most 20 | startup | extracted |
+| Undershoot | 0.1 to 10 mA in 1 us | 28.2 | 33.2 | 38.6 | mV | at most 100 | step | extracted |
+| Overshoot | 10 to 0.1 mA in 1 us | 44.3 | 49.3 | 52.9 | mV | at most 100 | step | extracted |
+| Start-up time, within 2 % from t = 0 | 0.1 mA, 10 us supply ramp | 7.25 | 8.60 | 9.96 | us | at most 20 | startup | extracted |
+| Start-up time, within 2 % from t = 0 | 10 mA, 10 us supply ramp | 7.50 | 8.85 | 10.24 | us | at most 20 | startup | extracted |
 | Bias current after start-up | 0.1 mA | 3.59 | 5.04 | 7.23 | uA | at least 1 | startup | extracted |
 | Bias current after start-up | 10 mA | 3.58 | 5.03 | 7.23 | uA | at least 1 | startup | extracted |
 
 ### Layout
 
-ldo_ea is drawn in Magic by `layout/ldo_ea.tcl`. Its area is the figure ldo_ea.area_um2 of the LVS check in the run ldo_ea.
+ldo_ea, ldo_div and ldo_trim are drawn in Magic by `layout/ldo_ea.tcl`, `layout/ldo_div.tcl` and `layout/ldo_trim.tcl`. Each area is the figure CELL.area_um2 of the LVS check in the run of that block.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
 | Drawn area of ldo_ea |  |  | 7125.7 |  | um2 |  | ldo_ea | layout |
+| Drawn area of ldo_div |  |  | 5247.2 |  | um2 |  | ldo_div | layout |
+| Drawn area of ldo_trim |  |  | 4213.2 |  | um2 |  | ldo_trim | layout |
 
 ## Typical curves
 
 ![step](datasheet/step.png)
 
-Output voltage on the load step from 0.1 to 10 mA at 20 us and back at 40 us, 1 us edges. Runs tt/step, ss_cold/step, ff_hot/step, with ldo_ea extracted from its layout and the other blocks from their schematics.
+Output voltage on the load step from 0.1 to 10 mA at 20 us and back at 40 us, 1 us edges. Runs tt/step, ss_cold/step, ff_hot/step, with ldo_ea, ldo_div and ldo_trim extracted from their layouts and the other blocks from their schematics.
 
 ![startup](datasheet/startup.png)
 
-Output voltage while the supply ramps from 0 V to vdd in 10 us. Runs tt/startup, ss_cold/startup, ff_hot/startup, with ldo_ea extracted from its layout and the other blocks from their schematics.
+Output voltage while the supply ramps from 0 V to vdd in 10 us. Runs tt/startup, ss_cold/startup, ff_hot/startup, with ldo_ea, ldo_div and ldo_trim extracted from their layouts and the other blocks from their schematics.
 
 ![loop](datasheet/loop.png)
 
-Loop gain and phase, broken between vout and sns. Runs tt/loop, ss_cold/loop, ff_hot/loop, with ldo_ea extracted from its layout and the other blocks from their schematics.
+Loop gain and phase, broken between vout and sns. Runs tt/loop, ss_cold/loop, ff_hot/loop, with ldo_ea, ldo_div and ldo_trim extracted from their layouts and the other blocks from their schematics.
 
 ![psrr](datasheet/psrr.png)
 
-Supply rejection at 10 mA. Runs tt/psrr, ss_cold/psrr, ff_hot/psrr, with ldo_ea extracted from its layout and the other blocks from their schematics.
+Supply rejection at 10 mA. Runs tt/psrr, ss_cold/psrr, ff_hot/psrr, with ldo_ea, ldo_div and ldo_trim extracted from their layouts and the other blocks from their schematics.
 
 ![noise](datasheet/noise.png)
 
-Output noise density with the reference path noiseless. Runs tt/noise, ss_cold/noise, ff_hot/noise, with ldo_ea extracted from its layout and the other blocks from their schematics.
+Output noise density with the reference path noiseless. Runs tt/noise, ss_cold/noise, ff_hot/noise, with ldo_ea, ldo_div and ldo_trim extracted from their layouts and the other blocks from their schematics.
+
+![trim](datasheet/trim.png)
+
+Output voltage against the trim code at 0.1 mA, each corner at its own temperature and supply, without mismatch. Runs tt/trim, ss_cold/trim, ff_hot/trim, with ldo_ea, ldo_div and ldo_trim extracted from their layouts and the other blocks from their schematics.
 
 ![ldo_ea layout](ldo_ea_layout.png)
 
 The drawn ldo_ea, from `make layout-png`. The mirror and sink row is on the left with its source resistors below it, the metal3 trunks run up the middle, and the two n-wells are on the right.
 
+![ldo_div layout](ldo_div_layout.png)
+
+The drawn ldo_div, from `make layout-png`. The seven stripes are, from the left, a dummy, xbottom3, xtop1, xbottom2, xtop2 with xth above it, xbottom1 with xtl above it, and a dummy, so the upper and lower units alternate about the middle of the row. A p-tap ring on vss surrounds the row, and the MIM capacitor from th to sns stands to its left.
+
+![ldo_trim layout](ldo_trim_layout.png)
+
+The drawn ldo_trim, from `make layout-png`. The 32 segments and their two dummies run along the bottom, the 32 switches of the first level stand above them, and the 30 switches of levels 2 to 5 form the row above, with the two switches on fb in its middle. The pulls and the inverters are at the left, and the gate lines and the tree's nodes run on metal2 tracks across the top.
+
 ## Changes from the published two-stage circuit
 
-The error amplifier is the two-stage Miller amplifier of the reference lecture (Differential Amplifiers, section "2 Stage CMOS Opamp"), with a PMOS input pair M1/M2, an NMOS mirror load M3/M4 and a PMOS tail M5, and a second stage of an NMOS sink M6 against a PMOS source M7. The changes below were made to meet the rows at the corners. `doc/design_notes.md` gives the runs behind each of them. The operating points quoted here are from the dc runs of this datasheet (ldo_ea extracted, no mismatch).
+The error amplifier is the two-stage Miller amplifier of the reference lecture (Differential Amplifiers, section "2 Stage CMOS Opamp"), with a PMOS input pair M1/M2, an NMOS mirror load M3/M4 and a PMOS tail M5, and a second stage of an NMOS sink M6 against a PMOS source M7. The changes below were made to meet the rows at the corners. `doc/design_notes.md` gives the runs behind each of them. The operating points quoted here are from the dc runs of this datasheet (drawn blocks extracted, no mismatch).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
@@ -179,15 +220,15 @@ ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The l
 
 ### Start-up
 
-The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls the diode node to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The bias filter holds vbp at vin while the supply ramps and charges through its resistor, which adds about 1 us of start-up time at ss_cold. The start-up time is at most 9.94 us at 0.1 mA and 10.23 us at 10 mA over the corners, against a limit of 20 us.
+The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls the diode node to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The bias filter holds vbp at vin while the supply ramps and charges through its resistor, which adds about 1 us of start-up time at ss_cold. The start-up time is at most 9.96 us at 0.1 mA and 10.24 us at 10 mA over the corners, against a limit of 20 us.
 
 ## Behavioural model
 
-`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator with the pins above, compiled with OpenVAF (`make model`). Each parameter is named as the circuit quantity that it stands for, and every one is fitted at each corner to fresh simulations of the blocks (ldo_ea extracted) by the command bench `model` of `signoff/ldo.toml`. `doc/design_notes.md` lists the block run behind each parameter and the fitted values.
+`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator with the pins above but the trim pins, whose code is the instance parameter trim_code (16 unless set), compiled with OpenVAF (`make model`). Each parameter is named as the circuit quantity that it stands for, and every one is fitted at each corner to fresh simulations of the blocks (drawn blocks extracted) by the command bench `model` of `signoff/ldo.toml`. `doc/design_notes.md` lists the block run behind each parameter and the fitted values.
 
 | Part | Equation |
 |---|---|
-| Divider | I(sns, fb) = V(sns, fb) / (divider_resistance (1 - divider_ratio)), I(fb, vss) = V(fb) / (divider_resistance divider_ratio) |
+| Divider | ratio = divider_ratio + (16 - trim_code) trim_step, I(sns, fb) = V(sns, fb) / (divider_resistance (1 - ratio)), I(fb, vss) = V(fb) / (divider_resistance ratio), with capacitors divider_c_top from sns, divider_c_supply from vin (the trim switches' gates) and divider_c_ground from vss to fb |
 | Input pair | i_diff = tail_current tanh(gm_pair (V(fb) - V(vref) - input_offset) / tail_current), so the first stage slews at the tail current |
 | Mirror and n1 | the fb side's half of the tail reaches n1 through a pole mirror_gm / c_mir, and n1 has r_n1 to n1_bias and c_n1 to vss |
 | Second stage | M7 sources m7_current + m7_conductance (V(vin, vg) - m7_vsd). M6 sinks m7_current + gm_m6 (V(n1) - n1_bias) + m6_conductance (V(vg) - vg_bias), floored smoothly at zero, so vg rises no faster than m7_current allows |
@@ -200,16 +241,16 @@ The EKV law matters because the follower runs in weak inversion at 0.1 mA, where
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Undershoot error, model against transistors | 0.1 to 10 mA in 1 us | -6.78 | -3.48 | -2.50 | % | -20 to 20 | model | extracted |
-| Undershoot, Verilog-A model | 0.1 to 10 mA in 1 us | 27.73 | 32.66 | 36.84 | mV |  | model | model, fitted to the extracted blocks |
-| Overshoot, Verilog-A model | 10 to 0.1 mA in 1 us | 43.96 | 48.90 | 52.55 | mV |  | model | model, fitted to the extracted blocks |
-| PSRR, Verilog-A model | 10 mA, 100 kHz | 44.48 | 45.97 | 47.84 | dB |  | model | model, fitted to the extracted blocks |
-| Undershoot, transistors | 0.1 to 10 mA in 1 us | 28.44 | 33.83 | 39.51 | mV |  | model | extracted |
-| Overshoot, transistors | 10 to 0.1 mA in 1 us | 44.93 | 49.82 | 53.26 | mV |  | model | extracted |
-| PSRR, transistors | 10 mA, 100 kHz | 44.47 | 46.00 | 47.90 | dB |  | model | extracted |
+| Undershoot error, model against transistors | 0.1 to 10 mA in 1 us | -4.98 | -2.77 | -2.34 | % | -20 to 20 | model | extracted |
+| Undershoot, Verilog-A model | 0.1 to 10 mA in 1 us | 27.52 | 32.30 | 36.72 | mV |  | model | model, fitted to the extracted blocks |
+| Overshoot, Verilog-A model | 10 to 0.1 mA in 1 us | 43.28 | 48.30 | 52.08 | mV |  | model | model, fitted to the extracted blocks |
+| PSRR, Verilog-A model | 10 mA, 100 kHz | 56.13 | 61.57 | 72.15 | dB |  | model | model, fitted to the extracted blocks |
+| Undershoot, transistors | 0.1 to 10 mA in 1 us | 28.18 | 33.21 | 38.64 | mV |  | model | extracted |
+| Overshoot, transistors | 10 to 0.1 mA in 1 us | 44.31 | 49.28 | 52.87 | mV |  | model | extracted |
+| PSRR, transistors | 10 mA, 100 kHz | 63.03 | 74.55 | 74.55 | dB |  | model | extracted |
 | Worst gate-voltage miss of the fitted pass-device law | 0.1 to 10 mA | 1.88 | 1.91 | 2.23 | mV |  | model | extracted |
 
-The model's undershoot is 2.5 to 6.8 % under the transistors' at every corner. At tt the two waveforms part in the first 35 ns of the rising edge and agree within 0.8 mV from 60 ns after it. The supply paths are fitted at 100 kHz alone, so the model's rejection away from that frequency is approximate.
+The model's undershoot is -4.98 % to -2.34 % from the transistors' over the corners. The supply paths of the amplifier are fitted at 100 kHz and the trim's coupling into fb at 1 MHz, so the model's rejection away from those frequencies is approximate. Its rejection at 100 kHz is the small difference of two nearly equal paths, so it lies 56.13 dB to 72.15 dB where the transistors give 63.03 dB to 74.55 dB.
 
 ### Load bursts
 
@@ -222,12 +263,12 @@ The undershoot of a rising edge is vout at the start of the edge less the lowest
 | Seed | 1 | 2 | 3 |
 | Load edges, rising / falling | 330 / 350 | 337 / 321 | 311 / 325 |
 | Worst undershoot | 41.8 mV at 2013.2 us | 34.7 mV at 4612.4 us | 42.2 mV at 2895.1 us |
-| Undershoot, mean ± sigma, every rising edge | 15.3 ± 12.1 mV | 11.9 ± 9.5 mV | 16.6 ± 14.0 mV |
-| Undershoot, mean ± sigma, 0.1 to 10 mA edges | 33.5 ± 1.9 mV, 44 edges | 27.9 ± 0.8 mV, 30 edges | 37.1 ± 0.8 mV, 54 edges |
-| Worst overshoot | 52.2 mV at 778.2 us | 47.8 mV at 1271.5 us | 54.2 mV at 3959.6 us |
-| Overshoot, mean ± sigma, every falling edge | 20.1 ± 17.9 mV | 18.4 ± 16.5 mV | 21.0 ± 18.9 mV |
-| Overshoot, mean ± sigma, 10 to 0.1 mA edges | 49.2 ± 0.7 mV, 44 edges | 44.3 ± 0.8 mV, 53 edges | 52.8 ± 0.5 mV, 38 edges |
-| Worst excursion of vout from 1.0 V | +48.7 mV at 746.2 us | +43.9 mV at 3731.9 us | +52.1 mV at 348.4 us |
+| Undershoot, mean ± sigma, every rising edge | 15.2 ± 12.0 mV | 11.9 ± 9.5 mV | 16.6 ± 14.0 mV |
+| Undershoot, mean ± sigma, 0.1 to 10 mA edges | 33.1 ± 2.0 mV, 44 edges | 27.7 ± 0.8 mV, 30 edges | 37.0 ± 0.8 mV, 54 edges |
+| Worst overshoot | 51.6 mV at 778.2 us | 47.2 mV at 1271.5 us | 53.8 mV at 3959.6 us |
+| Overshoot, mean ± sigma, every falling edge | 19.9 ± 17.7 mV | 18.1 ± 16.3 mV | 20.9 ± 18.7 mV |
+| Overshoot, mean ± sigma, 10 to 0.1 mA edges | 48.6 ± 0.7 mV, 44 edges | 43.7 ± 0.8 mV, 53 edges | 52.3 ± 0.5 mV, 38 edges |
+| Worst excursion of vout from 1.0 V | +48.1 mV at 746.2 us | +43.3 mV at 3731.9 us | +51.7 mV at 348.4 us |
 | Run | `build/bursts/tt/model` | `build/bursts/ss_cold/model` | `build/bursts/ff_hot/model` |
 
 ![bursts](datasheet/bursts.png)
@@ -238,7 +279,7 @@ Output voltage of the Verilog-A model `model/ldo.va` over the burst at tt (seed 
 
 ### Runs
 
-Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn area comes from the LVS check alone of `signoff/ldo_ea.toml`. Three runs go at a time, each on one core. Only the dc runs hold mismatch, and every other figure is from the nominal devices.
+Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn areas come from the LVS checks alone of `signoff/ldo_ea.toml`, `signoff/ldo_div.toml` and `signoff/ldo_trim.toml`. Three runs go at a time, each on one core. Only the dc and trim runs hold mismatch, and every other figure is from the nominal devices.
 
 | Run | Command | View |
 |---|---|---|
@@ -252,6 +293,7 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 | tt/startup | `signoff sim signoff/ldo.toml startup --corner tt --out build/datasheet/tt/startup -j 1` | extracted |
 | tt/noise | `signoff sim signoff/ldo.toml noise --corner tt --out build/datasheet/tt/noise -j 1` | extracted |
 | tt/model | `signoff sim signoff/ldo.toml model --corner tt --out build/datasheet/tt/model -j 1` | extracted |
+| tt/trim | `signoff sim signoff/ldo.toml trim --corner tt --out build/datasheet/tt/trim -j 1` | extracted |
 | ss_cold/line | `signoff sim signoff/ldo.toml dc --corner ss_cold --samples 0 --at vdd=1.7,1.95 --out build/datasheet/ss_cold/line -j 1` | extracted |
 | ss_cold/loop | `signoff sim signoff/ldo.toml loop --corner ss_cold --out build/datasheet/ss_cold/loop -j 1` | extracted |
 | ss_cold/step | `signoff sim signoff/ldo.toml step --corner ss_cold --out build/datasheet/ss_cold/step -j 1` | extracted |
@@ -259,6 +301,7 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 | ss_cold/startup | `signoff sim signoff/ldo.toml startup --corner ss_cold --out build/datasheet/ss_cold/startup -j 1` | extracted |
 | ss_cold/noise | `signoff sim signoff/ldo.toml noise --corner ss_cold --out build/datasheet/ss_cold/noise -j 1` | extracted |
 | ss_cold/model | `signoff sim signoff/ldo.toml model --corner ss_cold --out build/datasheet/ss_cold/model -j 1` | extracted |
+| ss_cold/trim | `signoff sim signoff/ldo.toml trim --corner ss_cold --out build/datasheet/ss_cold/trim -j 1` | extracted |
 | ff_hot/line | `signoff sim signoff/ldo.toml dc --corner ff_hot --samples 0 --at vdd=1.7,1.95 --out build/datasheet/ff_hot/line -j 1` | extracted |
 | ff_hot/loop | `signoff sim signoff/ldo.toml loop --corner ff_hot --out build/datasheet/ff_hot/loop -j 1` | extracted |
 | ff_hot/step | `signoff sim signoff/ldo.toml step --corner ff_hot --out build/datasheet/ff_hot/step -j 1` | extracted |
@@ -266,7 +309,10 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 | ff_hot/startup | `signoff sim signoff/ldo.toml startup --corner ff_hot --out build/datasheet/ff_hot/startup -j 1` | extracted |
 | ff_hot/noise | `signoff sim signoff/ldo.toml noise --corner ff_hot --out build/datasheet/ff_hot/noise -j 1` | extracted |
 | ff_hot/model | `signoff sim signoff/ldo.toml model --corner ff_hot --out build/datasheet/ff_hot/model -j 1` | extracted |
+| ff_hot/trim | `signoff sim signoff/ldo.toml trim --corner ff_hot --out build/datasheet/ff_hot/trim -j 1` | extracted |
 | ldo_ea | `signoff run signoff/ldo_ea.toml --only lvs --out build/datasheet/ldo_ea -j 1` | layout |
+| ldo_div | `signoff run signoff/ldo_div.toml --only lvs --out build/datasheet/ldo_div -j 1` | layout |
+| ldo_trim | `signoff run signoff/ldo_trim.toml --only lvs --out build/datasheet/ldo_trim -j 1` | layout |
 
 ### Corner crossings
 
@@ -276,12 +322,12 @@ All 52 results pass or are recorded.
 
 | Crossing | ldo_bias_dc | ldo_bias_filter | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | pass | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
-| ff_hot_low_vdd | pass | pass | pass | pass | recorded | pass | recorded | pass | pass | pass |
-| tt_passives_high | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| tt_passives_low | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| ss_cold_passives_low | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
-| ff_hot_passives_high | pass | pass | pass | pass | recorded | pass | recorded | pass | n/a | n/a |
+| ss_cold_high_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass |
+| ff_hot_low_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass |
+| tt_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
+| tt_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
+| ss_cold_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
+| ff_hot_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
 
 ### Stretch rows
 
@@ -298,11 +344,7 @@ The following items stood in `signoff/pending` when this datasheet was made.
 
 | Item | Reason |
 |---|---|
-| `ldo_trim` | the trim selector, its layout and its configuration signoff/ldo_trim.toml (the locked phase_margin row) are not built yet |
-| `ldo_div_layout` | the drawn divider with its trim section and its configuration signoff/ldo_div.toml (the locked output_error row) are not built yet |
-| `trim_bench` | the command bench trim and its rows (trimmed error, step and range) are not built yet |
-| `trim_layout_faults` | the layout faults of ldo_div and ldo_trim, each to be caught by lvs, are not built yet |
 | `ldo_en` | the power-down block, the pin en and the enable bench with its rows (shutdown current, vout with en low, enable start-up) are not built yet |
 | `enable_fault` | the circuit fault of the power-down path, to be caught by an enable row, is not built yet |
 
-Wire resistance inside ldo_ea is not simulated. `doc/design_notes.md` gives a hand estimate of each strap and the offset that it could cause, which no run checks.
+Wire resistance inside the drawn blocks is not simulated. `doc/design_notes.md` gives a hand estimate of each strap and the offset that it could cause, which no run checks.

@@ -2,7 +2,7 @@
 
 rev-rail is a capacitor-less low-dropout regulator that delivers 1.0 V to the clock-recovery PLL of an optical-link transceiver. It is designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. It is designed to hold its output within ±15 mV of 1.0 V untrimmed, over process, supply, temperature and mismatch.
 
-A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is the supply. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
+A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is the supply. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input through a five-bit trim selector (ldo_trim), which taps a short section of the divider around the 0.6 point. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
 
 ```
  vin ───┬───────────────┬─────────────────────────────────┐
@@ -11,7 +11,9 @@ A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS sou
                         ▲   ▲    │             │                             │
       vref (inp) ───────┘   │    n1 ── ldo_comp (Rz, Cc)                     sns, tied to vout at the load
                             │                                                │
-                            └──── fb (inm) ◄──── ldo_div (2 over 3) ◄────────┘
+                            └── fb (inm) ◄── ldo_trim ◄── ldo_div (2 over 3) ◄──┘
+                                                ▲   th, tl
+                                        trim4..trim0
 ```
 
 ## Pins
@@ -23,6 +25,7 @@ A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS sou
 | vref | input | 0.6 V |
 | vout | output | 1.0 V, 0.1 to 10 mA, 50 pF |
 | sns | input | Kelvin sense of vout for the divider |
+| trim4..trim0 | input | trim code, CMOS levels from vss to vin, static. Open, each pin reads as its bit of code 16 |
 
 ## Operating conditions
 
@@ -32,7 +35,7 @@ The regulator is specified at the three corners below, at loads of 0.1 and 10 mA
 
 ## Electrical characteristics
 
-Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea is simulated from its extracted layout and the other four blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
+Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, or for the trim the project's own row in `signoff/ldo.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea, ldo_div and ldo_trim are simulated from their extracted layouts and the other three blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
 
 ### DC
 
@@ -48,7 +51,7 @@ The loop is broken between vout and sns and measured by Tian's method. The gain 
 
 ### Supply rejection
 
-PSRR is the ratio of v(vin) to v(vout) in an AC run on the supply.
+PSRR is the ratio of v(vin) to v(vout) in an AC run on the supply. The gates of the trim switches that are on sit at vin, and their channel capacitance couples vin into the tap, about 0.4 pF in all. The loop answers a rise at the tap by lowering vout, which opposes the amplifier's own supply path and cancels much of it at every frequency up to the unity-gain frequency. The rejection at 100 kHz therefore depends on how closely the two paths match at each corner, and the 22 dB row holds with a wide margin either way.
 
 {{table:electrical:psrr}}
 
@@ -58,6 +61,14 @@ Noise is a `.noise` estimate at vout with the reference path noiseless.
 
 {{table:electrical:noise}}
 
+### Trim
+
+The trim code (trim4 the MSB) moves the divider's tap along a section of about 2.2 % of the string, 32 equal segments between th and tl. Code 0 gives the lowest output and code 31 the highest, and code 16 is the untrimmed part. The pins are static CMOS inputs. Each drives two inverters, which switch both transistors of its level of the tree at full swing. An open pin is held at its bit of code 16 by a weak pull, which draws 0.8 to 1.6 uA (trim4) or 1.8 to 2.1 uA (trim3 to trim0) over the corners from a pin driven to the other rail. A pin held between the rails draws supply current through its inverter and must be avoided.
+
+A part is trimmed at 27 C, 1.8 V and 0.1 mA. The trim bench searches the code bit by bit from the MSB, keeps the nearer of the last code below 1.0 V and the code above it, and then holds that code at the corner's own temperature and supply at both loads, in one ngspice process so that each mismatch sample keeps its draw. The trimmed error is what remains, with 30 fixed-seed samples at each corner. The step, the range and code 16 are from the same bench without mismatch, at the corner's own temperature and supply. The open-pin figures leave one pin undriven at code 16, and the excursion is the largest departure of vout from its settled levels when every pin changes at once from code 15 to 16 and back. The trim rows are the project's own, in `signoff/ldo.toml`.
+
+{{table:electrical:trim}}
+
 ### Transients
 
 The load current steps from 0.1 to 10 mA at 20 us and back at 40 us, with 1 us edges. Each deviation is taken from the settled level before its edge. In the start-up run the supply ramps from 0 V to vdd in 10 us with every node at 0 V, and the start-up time is the last moment at which vout lies outside 2 % of its final value.
@@ -66,7 +77,7 @@ The load current steps from 0.1 to 10 mA at 20 us and back at 40 us, with 1 us e
 
 ### Layout
 
-ldo_ea is drawn in Magic by `layout/ldo_ea.tcl`. Its area is the figure ldo_ea.area_um2 of the LVS check in the run ldo_ea.
+ldo_ea, ldo_div and ldo_trim are drawn in Magic by `layout/ldo_ea.tcl`, `layout/ldo_div.tcl` and `layout/ldo_trim.tcl`. Each area is the figure CELL.area_um2 of the LVS check in the run of that block.
 
 {{table:electrical:layout}}
 
@@ -82,13 +93,23 @@ ldo_ea is drawn in Magic by `layout/ldo_ea.tcl`. Its area is the figure ldo_ea.a
 
 {{figure:noise}}
 
+{{figure:trim}}
+
 ![ldo_ea layout](ldo_ea_layout.png)
 
 The drawn ldo_ea, from `make layout-png`. The mirror and sink row is on the left with its source resistors below it, the metal3 trunks run up the middle, and the two n-wells are on the right.
 
+![ldo_div layout](ldo_div_layout.png)
+
+The drawn ldo_div, from `make layout-png`. The seven stripes are, from the left, a dummy, xbottom3, xtop1, xbottom2, xtop2 with xth above it, xbottom1 with xtl above it, and a dummy, so the upper and lower units alternate about the middle of the row. A p-tap ring on vss surrounds the row, and the MIM capacitor from th to sns stands to its left.
+
+![ldo_trim layout](ldo_trim_layout.png)
+
+The drawn ldo_trim, from `make layout-png`. The 32 segments and their two dummies run along the bottom, the 32 switches of the first level stand above them, and the 30 switches of levels 2 to 5 form the row above, with the two switches on fb in its middle. The pulls and the inverters are at the left, and the gate lines and the tree's nodes run on metal2 tracks across the top.
+
 ## Changes from the published two-stage circuit
 
-The error amplifier is the two-stage Miller amplifier of the reference lecture (Differential Amplifiers, section "2 Stage CMOS Opamp"), with a PMOS input pair M1/M2, an NMOS mirror load M3/M4 and a PMOS tail M5, and a second stage of an NMOS sink M6 against a PMOS source M7. The changes below were made to meet the rows at the corners. `doc/design_notes.md` gives the runs behind each of them. The operating points quoted here are from the dc runs of this datasheet (ldo_ea extracted, no mismatch).
+The error amplifier is the two-stage Miller amplifier of the reference lecture (Differential Amplifiers, section "2 Stage CMOS Opamp"), with a PMOS input pair M1/M2, an NMOS mirror load M3/M4 and a PMOS tail M5, and a second stage of an NMOS sink M6 against a PMOS source M7. The changes below were made to meet the rows at the corners. `doc/design_notes.md` gives the runs behind each of them. The operating points quoted here are from the dc runs of this datasheet (drawn blocks extracted, no mismatch).
 
 {{table:electrical:internal}}
 
@@ -120,11 +141,11 @@ The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um l
 
 ## Behavioural model
 
-`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator with the pins above, compiled with OpenVAF (`make model`). Each parameter is named as the circuit quantity that it stands for, and every one is fitted at each corner to fresh simulations of the blocks (ldo_ea extracted) by the command bench `model` of `signoff/ldo.toml`. `doc/design_notes.md` lists the block run behind each parameter and the fitted values.
+`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator with the pins above but the trim pins, whose code is the instance parameter trim_code (16 unless set), compiled with OpenVAF (`make model`). Each parameter is named as the circuit quantity that it stands for, and every one is fitted at each corner to fresh simulations of the blocks (drawn blocks extracted) by the command bench `model` of `signoff/ldo.toml`. `doc/design_notes.md` lists the block run behind each parameter and the fitted values.
 
 | Part | Equation |
 |---|---|
-| Divider | I(sns, fb) = V(sns, fb) / (divider_resistance (1 - divider_ratio)), I(fb, vss) = V(fb) / (divider_resistance divider_ratio) |
+| Divider | ratio = divider_ratio + (16 - trim_code) trim_step, I(sns, fb) = V(sns, fb) / (divider_resistance (1 - ratio)), I(fb, vss) = V(fb) / (divider_resistance ratio), with capacitors divider_c_top from sns, divider_c_supply from vin (the trim switches' gates) and divider_c_ground from vss to fb |
 | Input pair | i_diff = tail_current tanh(gm_pair (V(fb) - V(vref) - input_offset) / tail_current), so the first stage slews at the tail current |
 | Mirror and n1 | the fb side's half of the tail reaches n1 through a pole mirror_gm / c_mir, and n1 has r_n1 to n1_bias and c_n1 to vss |
 | Second stage | M7 sources m7_current + m7_conductance (V(vin, vg) - m7_vsd). M6 sinks m7_current + gm_m6 (V(n1) - n1_bias) + m6_conductance (V(vg) - vg_bias), floored smoothly at zero, so vg rises no faster than m7_current allows |
@@ -137,7 +158,7 @@ The EKV law matters because the follower runs in weak inversion at 0.1 mA, where
 
 {{table:electrical:model}}
 
-The model's undershoot is 2.5 to 6.8 % under the transistors' at every corner. At tt the two waveforms part in the first 35 ns of the rising edge and agree within 0.8 mV from 60 ns after it. The supply paths are fitted at 100 kHz alone, so the model's rejection away from that frequency is approximate.
+The model's undershoot is {{value:undershoot_err_pct:min}} to {{value:undershoot_err_pct:max}} from the transistors' over the corners. The supply paths of the amplifier are fitted at 100 kHz and the trim's coupling into fb at 1 MHz, so the model's rejection away from those frequencies is approximate. Its rejection at 100 kHz is the small difference of two nearly equal paths, so it lies {{value:model_psrr_100k_db:min}} to {{value:model_psrr_100k_db:max}} where the transistors give {{value:transistor_psrr_100k_db:min}} to {{value:transistor_psrr_100k_db:max}}.
 
 ### Load bursts
 
@@ -153,7 +174,7 @@ The undershoot of a rising edge is vout at the start of the edge less the lowest
 
 ### Runs
 
-Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn area comes from the LVS check alone of `signoff/ldo_ea.toml`. Three runs go at a time, each on one core. Only the dc runs hold mismatch, and every other figure is from the nominal devices.
+Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn areas come from the LVS checks alone of `signoff/ldo_ea.toml`, `signoff/ldo_div.toml` and `signoff/ldo_trim.toml`. Three runs go at a time, each on one core. Only the dc and trim runs hold mismatch, and every other figure is from the nominal devices.
 
 {{table:runs}}
 
@@ -175,4 +196,4 @@ The following items stood in `signoff/pending` when this datasheet was made.
 
 {{table:pending}}
 
-Wire resistance inside ldo_ea is not simulated. `doc/design_notes.md` gives a hand estimate of each strap and the offset that it could cause, which no run checks.
+Wire resistance inside the drawn blocks is not simulated. `doc/design_notes.md` gives a hand estimate of each strap and the offset that it could cause, which no run checks.

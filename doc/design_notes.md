@@ -158,6 +158,37 @@ With ldo_ea extracted, the noise runs of `make datasheet` give 86.4 / 74.8 uVrms
 - **ngspice bins on the total width.** nf does not divide w for bin selection, so a 2 mm device with nf = 20 fails with "could not find a valid modelname". The follower is six separate 100 um instances.
 - **False gate capacitance.** Taking Im(I)/|V| at the gate read a Cgd of 5.9 pF at 10 mA, because the 100 Ohm gate resistor shifts the phase of v(vg) and the channel current then looks capacitive. The capacitances are taken from the complex admittance, which gives Cgd = 0.33 pF.
 
+## Trim
+
+The trim moves the tap of the divider. ldo_div takes the unit above the 0.6 point and the unit below it apart, each into a split unit of 65.15 um and a 3.2 um sub-unit (508 Ohm at tt), and the two sub-units in series between th and tl form the trim section, 2.5 % of the string unloaded. ldo_trim lays 32 equal res_high_po segments of 2.85 x 0.51 um (200 Ohm) across th and tl, and a five-level tree of nfet_01v8 switches (10/0.15 um, two fingers) takes segment node k to fb for code k. The segment string loads the section from 1016 to about 880 Ohm at tt, so a step is 0.685 mV at fb and 1.14 mV at vout, codes 0 and 31 lie 16 and 15 steps from code 16, and the section holds about 22 mV at 25 uA.
+
+The loading also lowers the resistance between the two legs, and that raises the ratio at code 16 by about 0.1 times the loss over the string. The split units are therefore 0.6 um longer than a whole unit less a sub-unit and a head, which puts the tap at code 16 within 0.02 mV of 0.6 V at fb with 1.0 V on sns at tt, ss_cold and ff_hot (an operating point of ldo_div and ldo_trim from their schematics with 1.0 V on sns, and ratio_error_ppm below).
+
+The tap's own resistance, which adds to the divider's Thevenin resistance at fb, comes from the `ldo_div_dc` block testbench at code 16 (rtap_ohm, the Thevenin resistance at fb less 0.24 times the string).
+
+| Corner | rth_fb_ohm | rtap_ohm | ratio_error_ppm |
+|---|---|---|---|
+| tt | 11768 | 2165 | +1.0 |
+| ss_cold | 13248 | 2664 | -16.5 |
+| ff_hot | 10595 | 1996 | -24.8 |
+
+The tap's resistance stays under 3 kOhm at ss_cold, which the crossings hold as a limit. About 1.6 to 1.8 kOhm of it is the segment string's halves in parallel and the rest is the five switches in series.
+
+### Failures met
+
+- **Tree capacitance.** With the tree in place the phase margin at tt and 0.1 mA fell from 96.9 to 84.8 degrees and the noise at ff_hot and 0.1 mA rose from 96.0 to 113.7 uVrms, nearly all of it above 2 MHz (28 to 35 nV/rtHz at 5 MHz). An AC run of ldo_trim alone gives 1.30 pF from th and tl to ground, of which 25 fF is the segments and the rest the switches' junctions, overlaps and channels, and the layout adds about 0.5 pF of wiring. Against the string's 9.6 kOhm at the 0.6 point that is a pole near 10 MHz in the feedback factor. A MIM capacitor from th to sns compensates the divider as a probe is compensated, with a ratio that is flat with frequency when the capacitor is 1.5 times the capacitance below th. With ldo_ea and ldo_trim extracted and ldo_div from its schematic (`signoff sim signoff/ldo.toml loop` and `noise` at each corner, the capacitor varied in a working copy), the worst phase margin over the corners at 0.1 mA and the noise at ff_hot and 0.1 mA were as follows.
+
+| Capacitor | Phase margin, tt / ss_cold / ff_hot | Noise, tt / ss_cold / ff_hot | Gain margin at ss_cold |
+|---|---|---|---|
+| none | 84.5 / 89.4 / 77.5 deg | 103.3 / 93.8 / 114.2 uVrms | 12.5 dB |
+| 31.5 x 31.5 um (2.0 pF) | 95.5 / 101.0 / 88.2 deg | 85.4 / 75.6 / 96.4 uVrms | 11.4 dB |
+| 35 x 35 um (2.45 pF) | 97.6 / 103.2 / 90.1 deg | 83.3 / 73.7 / 94.1 uVrms | 10.7 dB |
+
+The 35 um capacitor is kept. Narrower switches would lower the capacitance but not enough: half the width halves it and doubles the switches' part of the tap resistance, which then passes 3 kOhm at ss_cold.
+- **Long pull-down refused at ss.** A 0.42/20 um nfet_01v8 stops the ss run with "Pclm is not positive". The pull-downs are two 0.42/15 um devices in series, which hold an open pin low against 1.8 to 2.1 uA.
+- **Segment body under poly.1a in Magic.** The kit's generator draws the body of a res_high_po 0.16 um shorter than l, and Magic rebuilds it so from the GDS, so a 0.5 um segment has a 0.34 um body that Magic's width rule (0.35 um) flags. KLayout's deck passes it. The segments are 0.51 um, which moves code 16 by under 0.01 mV.
+- **Silent branch in the control language.** The search first compared the two candidate codes with `<` in a `let`. ngspice printed only a warning ("vector nearer is not available") and took neither branch, so the search kept the code below 1.0 V even where the code above was nearer (code 15 at tt, 0.93 mV low, where code 16 is 0.21 mV high). The comparison is now written with `lt`, and the trim bench refuses a log with that warning.
+
 ## Testbenches
 
 - **Plots and variables in the control language.** Every analysis, and every `reset` followed by `op`, makes a new plot, and `let` vectors of the old plot are no longer visible. Values carried across analyses are kept in `set` variables.
@@ -202,11 +233,11 @@ Extraction is capacitance only, so no wire resistance reaches a simulated figure
 
 ## Model
 
-`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator, with the ports of ldo (vin, vss, vref, vout, sns), compiled by `make model` with OpenVAF. The command bench `model` of `signoff/ldo.toml` (`python3 -m revrail.model_bench`) fits its parameters at each corner to fresh runs of the blocks, made through the corner's header and the netlist that signoff writes, so ldo_ea is the extracted core. Only nets and source currents are probed inside ldo_ea. The bench then runs the model and the transistor-level regulator on the load step of `benches/step.sp` and the supply AC run of `benches/psrr.sp`, and measures both with `revrail/step.py` and `revrail/psrr.py`.
+`model/ldo.va` is a continuous-time Verilog-A model of the whole regulator, with the ports of ldo but the trim pins (vin, vss, vref, vout, sns), whose code is the instance parameter trim_code, compiled by `make model` with OpenVAF. The command bench `model` of `signoff/ldo.toml` (`python3 -m revrail.model_bench`) fits its parameters at each corner to fresh runs of the blocks, made through the corner's header and the netlist that signoff writes, so ldo_ea is the extracted core. Only nets and source currents are probed inside ldo_ea. The bench then runs the model and the transistor-level regulator on the load step of `benches/step.sp` and the supply AC run of `benches/psrr.sp`, and measures both with `revrail/step.py` and `revrail/psrr.py`.
 
 | Part | Law in the model | Parameters | Block run |
 |---|---|---|---|
-| Divider | two resistors from sns to fb and from fb to vss | divider_ratio, divider_resistance | ldo_div, operating point |
+| Divider | two resistors from sns to fb and from fb to vss, the ratio moved by trim_step for each code from 16 (trim_code is a parameter of the instance, 16 unless set), and capacitors from sns, vin and vss to fb | divider_ratio, divider_resistance, trim_step, divider_c_top, divider_c_supply, divider_c_ground | ldo_div with ldo_trim, operating points at codes 16, 0 and 31, and the current into fb held at its own voltage with sns, vin and fb each driven at 1 MHz |
 | Input pair | differential current tail_current tanh(gm_pair (v(fb) - v(vref) - input_offset) / tail_current), split between the two sides, with c_fb at fb | tail_current, gm_pair, input_offset, c_fb | ldo_ea with ldo_bias: supply current of the core with M6 off, a differential sweep with n1 held at the balance, AC from inm |
 | Mirror | the fb side's current reaches n1 through a pole of mirror_gm and c_mir | mirror_gm, c_mir | the same sweep (slope against v(mir)) and the AC from inm |
 | n1 | r_n1 to the balance voltage n1_bias, c_n1 to vss | n1_bias, r_n1, c_n1 | ldo_ea with n1 swept and driven |
@@ -229,15 +260,15 @@ The fit weighs each point by its gate voltage, so weak and strong inversion coun
 
 The bench leaves the parameters in `model_parameters.json` in its run folder. `revrail.model_run.run_load` runs the model alone with any piecewise-linear load, which long load bursts use, with parameters from `revrail.model_blocks.characterise` (fresh block runs) or from `revrail.model_run.load_parameters` (such a file).
 
-The agreement below is from the model runs of `make datasheet`, the same bench that `signoff run signoff/ldo.toml` runs, with ldo_ea extracted. pass_vgs_error_mv is the worst gate-voltage miss of the fitted law over the sweeps.
+The agreement below is from the model runs of `make datasheet`, the same bench that `signoff run signoff/ldo.toml` runs, with ldo_ea, ldo_div and ldo_trim extracted. pass_vgs_error_mv is the worst gate-voltage miss of the fitted law over the sweeps.
 
 | Corner | Undershoot, model / transistors | undershoot_err_pct | Overshoot, model / transistors | PSRR at 100 kHz, model / transistors | pass_vgs_error_mv |
 |---|---|---|---|---|---|
-| tt | 32.66 / 33.83 mV | -3.48 % | 48.90 / 49.82 mV | 45.97 / 46.00 dB | 1.91 |
-| ss_cold | 27.73 / 28.44 mV | -2.50 % | 43.96 / 44.93 mV | 44.48 / 44.47 dB | 2.23 |
-| ff_hot | 36.84 / 39.51 mV | -6.78 % | 52.55 / 53.26 mV | 47.84 / 47.90 dB | 1.88 |
+| tt | 32.30 / 33.21 mV | -2.77 % | 48.31 / 49.28 mV | 61.57 / 74.55 dB | 1.91 |
+| ss_cold | 27.52 / 28.18 mV | -2.34 % | 43.28 / 44.32 mV | 56.13 / 65.11 dB | 2.23 |
+| ff_hot | 36.72 / 38.64 mV | -4.98 % | 52.08 / 52.87 mV | 72.15 / 63.03 dB | 1.88 |
 
-The model's undershoot is 2.5 to 6.8 % under the transistors' at every corner. At tt the two waveforms part in the first 35 ns of the rising edge, where vout falls up to 3.0 mV further on the transistors, and from 60 ns after the edge to the falling edge they agree within 0.8 mV. The cause was not traced further. The main fitted values are given below.
+Before the trim, the rejection at 100 kHz agreed within 0.1 dB (45.97 / 46.00 dB at tt). The on switches of the trim couple vin into fb through their gates, which opposes the amplifier's supply path, and the rejection is then the small difference of two nearly equal paths. The model carries the coupling as divider_c_supply, fitted at 1 MHz, so it follows the trend but not the depth of the cancellation. The model's undershoot is 2.3 to 5.0 % under the transistors' at every corner. On the circuit before the trim, at tt the two waveforms parted in the first 35 ns of the rising edge, where vout fell up to 3.0 mV further on the transistors, and from 60 ns after the edge to the falling edge they agreed within 0.8 mV. The cause was not traced further, and the comparison was not repeated with the trim. The main fitted values are given below.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -253,6 +284,8 @@ The model's undershoot is 2.5 to 6.8 % under the transistors' at every corner. A
 | pass_gamma, pass_dibl, pass_lambda | 0.229, 0.046, 0.498 /V | 0.256, 0.045, 0.521 /V | 0.193, 0.047, 0.456 /V |
 | pass_cgs weak to strong | 0.281 to 0.434 pF | 0.286 to 0.432 pF | 0.271 to 0.434 pF |
 | pass_cgd weak to strong | 0.233 to 0.343 pF | 0.233 to 0.341 pF | 0.231 to 0.343 pF |
+| divider_resistance, trim_step | 40.0 kOhm, 685.1 ppm | 44.1 kOhm, 688.1 ppm | 35.8 kOhm, 681.6 ppm |
+| divider_c_top, divider_c_supply, divider_c_ground | 1.67, 0.42, 0.58 pF | 1.79, 0.40, 0.59 pF | 1.47, 0.43, 0.51 pF |
 
 ### Failures met
 
