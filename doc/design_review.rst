@@ -143,7 +143,7 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - The trim section gave 1.7 mV steps at vout
      - A 1.6 kOhm section at 20.8 uA holds 33 mV, 1.04 mV a step at fb and 1.65 to 1.83 mV at vout, because a step at fb moves vout by 1/beta times as much.
      - high
-     - A section of two 3.2 um sub-units (1.0 kOhm, 2.5 % of the string unloaded, 2.2 % loaded by the 6.4 kOhm segment string), taken from the units on either side of the 0.6 point. The split units are 0.6 um longer than a unit less a sub-unit and a head, which balances the segments' loading at code 16.
+     - A section of two 3.2 um sub-units (1.0 kOhm, 2.5 % of the string unloaded, 2.2 % loaded by the 6.4 kOhm segment string), taken from the units on either side of the 0.6 point. Each split unit with its sub-unit is 69 Ohm (0.6 um of body) above a whole unit, which balances the segments' loading at code 16.
      - trim bench rows trim_step_min and trim_step_max (1.095 to 1.190 mV over the corners), trim_range_below and trim_range_above (17.39 to 17.82 mV below and 17.61 to 17.71 mV above), and trim_code16_ratio (-0.016 steps at the worst).
    * - T2
      - Circuit faults have nowhere to land once every block is drawn

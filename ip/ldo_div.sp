@@ -6,8 +6,8 @@
 
 * upper leg: one whole unit, and the unit above the 0.6 point split into xtop2 and xth
 xtop1 sns upper vss sky130_fd_pr__res_high_po w=2.85 l=69
-* 65.15 um with xth makes one unit plus the second head (about 115 ohm), and 70 ohm more, which
-* balances the segments' loading of the section so that code 16 gives 0.6 within 0.02 mV at fb
+* 65.15 um with xth is 69 ohm above a whole unit at tt (0.6 um of body), which balances the
+* segments' loading of the section so that code 16 gives 0.6 within 0.02 mV at fb
 xtop2 upper th vss sky130_fd_pr__res_high_po w=2.85 l=65.15
 
 * trim section: two equal sub-units of 508 ohm at tt, 1.0 kohm in all, 0.69 mV a step at fb

@@ -50,7 +50,7 @@ def netlist():
     lines += [f"xsd{i} vss vss vss {SEGMENT} $ end dummy" for i in (1, 2)]
     lines.append("")
 
-    lines.append("* tree of nfet_01v8 switches, gates at vin or vss. 10/0.15 um gives about 160 ohm at ss_cold with")
+    lines.append("* tree of nfet_01v8 switches, gates at vin or vss. 10/0.15 um gives about 180 ohm at ss_cold with")
     lines.append("* 0.6 V on both sides, five in series from the tap to fb.")
     for level in range(1, LEVELS + 1):
         bit = level - 1

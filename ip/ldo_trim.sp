@@ -40,7 +40,7 @@ xs31 t31 tl vss sky130_fd_pr__res_high_po w=2.85 l=0.51
 xsd1 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=0.51 $ end dummy
 xsd2 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=0.51 $ end dummy
 
-* tree of nfet_01v8 switches, gates at vin or vss. 10/0.15 um gives about 160 ohm at ss_cold with
+* tree of nfet_01v8 switches, gates at vin or vss. 10/0.15 um gives about 180 ohm at ss_cold with
 * 0.6 V on both sides, five in series from the tap to fb.
 * level 1, trim0: the lower-numbered node when trim0 is low
 xsw1_0 a1_0 nb0 th vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16

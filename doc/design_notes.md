@@ -162,7 +162,7 @@ With ldo_ea extracted, the noise runs of `make datasheet` give 86.4 / 74.8 uVrms
 
 The trim moves the tap of the divider. ldo_div takes the unit above the 0.6 point and the unit below it apart, each into a split unit of 65.15 um and a 3.2 um sub-unit (508 Ohm at tt), and the two sub-units in series between th and tl form the trim section, 2.5 % of the string unloaded. ldo_trim lays 32 equal res_high_po segments of 2.85 x 0.51 um (200 Ohm) across th and tl, and a five-level tree of nfet_01v8 switches (10/0.15 um, two fingers) takes segment node k to fb for code k. The segment string loads the section from 1016 to about 880 Ohm at tt, so a step is 0.685 mV at fb and 1.14 mV at vout, codes 0 and 31 lie 16 and 15 steps from code 16, and the section holds about 22 mV at 25 uA.
 
-The loading also lowers the resistance between the two legs, and that raises the ratio at code 16 by about 0.1 times the loss over the string. The split units are therefore 0.6 um longer than a whole unit less a sub-unit and a head, which puts the tap at code 16 within 0.02 mV of 0.6 V at fb with 1.0 V on sns at tt, ss_cold and ff_hot (an operating point of ldo_div and ldo_trim from their schematics with 1.0 V on sns, and ratio_error_ppm below).
+The loading also lowers the resistance between the two legs, and that raises the ratio at code 16 by about 0.1 times the loss over the string. Each split unit with its sub-unit is therefore 69 Ohm (0.6 um of body) above a whole unit at tt, which puts the tap at code 16 within 0.02 mV of 0.6 V at fb with 1.0 V on sns at tt, ss_cold and ff_hot (an operating point of ldo_div and ldo_trim from their schematics with 1.0 V on sns, and ratio_error_ppm below).
 
 The tap's own resistance, which adds to the divider's Thevenin resistance at fb, comes from the `ldo_div_dc` block testbench at code 16 (rtap_ohm, the Thevenin resistance at fb less 0.24 times the string).
 
