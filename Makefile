@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc loop step psrr startup noise trim
+BENCHES := dc loop step psrr startup noise enable trim
 
 .PHONY: all typical test check lock clean blocks crossings crossing-runs layout layout-png model datasheet bursts
 
@@ -73,7 +73,7 @@ blocks:
 # block testbenches at the corner crossings, whole regulator at the two supply crossings
 CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
 WHOLE_CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd
-WHOLE_BENCHES := loop startup
+WHOLE_BENCHES := loop startup enable
 WHOLE_CORNER_ss_cold_high_vdd := ss_cold
 WHOLE_VDD_ss_cold_high_vdd := 1.95
 WHOLE_CORNER_ff_hot_low_vdd := ff_hot

@@ -6,8 +6,11 @@ vsup supply 0 {vdd}
 rsup supply vin 0.5
 vref0 ref0 0 0.6
 rref ref0 vref 10k
-xdut vin 0 vref vout vout trim4 trim3 trim2 trim1 trim0 ldo
+xdut vin 0 vref vout vout en trim4 trim3 trim2 trim1 trim0 ldo
 cl vout 0 50p
+
+* en held high through 10 kohm
+ren vin en 10k
 
 * trim pins at code 16, each through 10 kohm from its rail
 rtrim4 vin trim4 10k
@@ -22,7 +25,7 @@ rload vout 0 {1.0/iload}
 
 .control
 set num_threads=1
-save v(vout) v(vref) v(vin) v(xdut.fb) v(xdut.vg) v(xdut.n1) v(xdut.vbp) v(xdut.xea.tail) v(xdut.xea.mir) i(vsup) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(vref) v(vin) v(xdut.fb) v(xdut.vg) v(xdut.n1) v(xdut.vbp) v(xdut.xea.tail) v(xdut.xea.mir) v(xdut.drain) i(vsup) @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 tran 20n 14u
 
 let rl = @rload[resistance]
@@ -31,6 +34,7 @@ let vos = v(xdut.fb) - v(vref)
 let vsd5 = v(vin) - v(xdut.xea.tail)
 let vsd7 = v(vin) - v(xdut.vg)
 let vsd1 = v(xdut.xea.tail) - v(xdut.xea.mir)
+let vsw = v(vin) - v(xdut.drain)
 let ibias = @m.xdut.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 
 * settled end of the run
@@ -41,6 +45,7 @@ meas tran m_vg avg v(xdut.vg) from=12u to=14u
 meas tran m_vsd5 avg vsd5 from=12u to=14u
 meas tran m_vsd7 avg vsd7 from=12u to=14u
 meas tran m_vsd1 avg vsd1 from=12u to=14u
+meas tran m_vsw avg vsw from=12u to=14u
 meas tran m_ibias avg ibias from=12u to=14u
 meas tran m_ripple pp v(vout) from=12u to=14u
 
@@ -55,6 +60,7 @@ echo "vg_v = $&m_vg"
 echo "vsd1_v = $&m_vsd1"
 echo "vsd5_v = $&m_vsd5"
 echo "vsd7_v = $&m_vsd7"
+echo "vsw_v = $&m_vsw"
 let ibias_ua = m_ibias*1e6
 echo "ibias_ua = $&ibias_ua"
 let ripple_mv = m_ripple*1000

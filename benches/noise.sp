@@ -6,8 +6,11 @@ vsup supply 0 {vdd}
 rsup supply vin 0.5
 vref0 ref0 0 dc 0.6 ac 1
 rref ref0 vref 10k noisy=0
-xdut vin 0 vref vout vout trim4 trim3 trim2 trim1 trim0 ldo
+xdut vin 0 vref vout vout en trim4 trim3 trim2 trim1 trim0 ldo
 cl vout 0 50p
+
+* en held high through 10 kohm
+ren vin en 10k
 
 * trim pins at code 16, each through 10 kohm from its rail
 rtrim4 vin trim4 10k

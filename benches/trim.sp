@@ -5,9 +5,12 @@ vsup supply 0 1.8
 rsup supply vin 0.5
 vref0 ref0 0 0.6
 rref ref0 vref 10k
-xdut vin 0 vref vout vout trim4 trim3 trim2 trim1 trim0 ldo
+xdut vin 0 vref vout vout en trim4 trim3 trim2 trim1 trim0 ldo
 cl vout 0 50p
 rload vout 0 10k
+
+* en held high through 10 kohm
+ren vin en 10k
 
 * trim pins, each driven through 10 kohm; revrail.trim sets the sources and the load with alter
 vpin4 pin4 0 1.8

@@ -5,9 +5,12 @@ vsup supply 0 {vdd}
 rsup supply vin 0.5
 vref0 ref0 0 0.6
 rref ref0 vref 10k
-xdut vin 0 vref vout vout trim4 trim3 trim2 trim1 trim0 ldo
+xdut vin 0 vref vout vout en trim4 trim3 trim2 trim1 trim0 ldo
 cl vout 0 50p
 rload vout 0 10k
+
+* en held high through 10 kohm
+ren vin en 10k
 
 * every pin changes at 10 us and 20 us with 10 ns edges
 vpin4 pin4 0 pwl(0 0 10u 0 10.01u {vdd} 20u {vdd} 20.01u 0)

@@ -4,15 +4,17 @@
 .include ldo_pass.sp
 .include ldo_div.sp
 .include ldo_trim.sp
+.include ldo_en.sp
 
-.subckt ldo vin vss vref vout sns trim4 trim3 trim2 trim1 trim0
+.subckt ldo vin vss vref vout sns en trim4 trim3 trim2 trim1 trim0
 
-xbias vin vss vbp ldo_bias
+xbias vin vss vbp on off ldo_bias
 xea vin vss vbp fb vref n1 vg ldo_ea
 xcomp n1 vg vss ldo_comp
-xpass vin vg vout vss ldo_pass
+xpass drain vg vout vss ldo_pass
 xdiv sns th tl vss ldo_div
 xtrim vin vss th tl trim4 trim3 trim2 trim1 trim0 fb ldo_trim
+xen vin vss en on off vg vout drain ldo_en
 
 * wire estimates between blocks
 cw_vbp vbp vss 30f
@@ -21,5 +23,9 @@ cw_n1 n1 vss 15f
 cw_vg vg vss 40f
 cw_vref vref vss 20f
 cw_sns sns vss 30f
+cw_en en vss 20f
+cw_on on vss 20f
+cw_off off vss 60f
+cw_drain drain vss 100f
 
 .ends ldo

@@ -1,4 +1,4 @@
-.subckt ldo_bias vin vss vbp
+.subckt ldo_bias vin vss vbp on off
 
 * pmos mirror, diode side
 * The 10/1 unit is the same in m5 and m7 of ldo_ea, so their currents are counted in units.
@@ -24,10 +24,19 @@ xr1 source vss vss sky130_fd_pr__res_high_po w=1.41 l=45 $ 10.7 kohm sets 5 ua a
 * start-up
 * The pull-up gates sit on vbn, so the pull-up turns itself down once the core runs.
 * The pull-up leaks under 0.2 uA once running. It is two l=12 devices because pfet_01v8 fails its parameter check at ss at l=20 and is clamped from l=16.
-xs1 stack vbn vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0 gated off vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1 stack vbn gated vin sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2 sense vbn stack vin sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs3 sense vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of xn1, nine times the pull-up
 xs4 diode sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=4 halves the start-up peak
+xs5 sense off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down
+* With off high the beta-multiplier's gates go to vss and vbp to vin, and xs0 and xs5 hold the
+* start-up branch off, because with vbn low its pull-up would otherwise drive xs4 against xon.
+* When off falls with the supply up, the start-up branch starts the core as it does on a ramp.
+xoff vbn off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon vbp on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbp filter
 * The capacitor goes to vin, so vbp follows the supply and the second stage keeps its supply rejection.
@@ -82,6 +91,7 @@ cw_vbn vbn vss 30f
 cw_diode diode vss 10f
 cw_source source vss 15f
 cw_stack stack vss 2f
+cw_gated gated vss 2f
 cw_sense sense vss 5f
 
 .ends ldo_bias

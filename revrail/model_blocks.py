@@ -178,7 +178,7 @@ def _amplifier(header, netlist, vdd, vbp_wire, title):
     # vbp keeps its wire estimate from ip/ldo.sp, because its small capacitance to vss sets how
     # far vbp lags vin, and so M7's supply path.
     return (_head(title, header, netlist)
-            + f"vsupply vin 0 dc {vdd} ac 0\nxbias vin 0 vbp ldo_bias\ncw_vbp vbp 0 {vbp_wire:.6g}\n"
+            + f"vsupply vin 0 dc {vdd} ac 0\nxbias vin 0 vbp vin 0 ldo_bias\ncw_vbp vbp 0 {vbp_wire:.6g}\n"
             + "vea vin vin_ea 0\nxea vin_ea 0 vbp inm inp n1 vg ldo_ea\n")
 
 

@@ -51,7 +51,7 @@ xu42 vin vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 vsupply supply 0 {vdd}
 rsupply supply vin 0.5
 
-xbias vin 0 vbp ldo_bias
+xbias vin 0 vbp vin 0 ldo_bias
 cw_vbp vbp 0 20f
 
 * filter alone, moved to the bias operating point before the ac run

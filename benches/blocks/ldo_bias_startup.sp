@@ -15,7 +15,7 @@ xu8 drain vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 0.5
 
-xbias vin 0 vbp ldo_bias
+xbias vin 0 vbp vin 0 ldo_bias
 cw_vbp vbp 0 20f
 
 * tail and second-stage source, 40 units of gate load

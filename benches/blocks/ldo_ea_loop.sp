@@ -14,7 +14,7 @@ vref ref 0 0.6
 rref ref inp 10k
 
 * bias
-xbias vin 0 vbp ldo_bias
+xbias vin 0 vbp vin 0 ldo_bias
 
 * regulator
 xea vin 0 vbp fb inp n1 vg ldo_ea

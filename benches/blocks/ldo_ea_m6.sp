@@ -18,7 +18,7 @@ xtrim vin 0 th tl vin 0 0 0 0 fb ldo_trim
 vhold vout 0 1.0
 
 * bias
-xbias vin 0 vbp ldo_bias
+xbias vin 0 vbp vin 0 ldo_bias
 
 * amplifier with equal inputs and vg held at the mid value
 * With equal inputs the first stage is symmetric, so n1 sits at the drain voltage of m3.

@@ -13,7 +13,7 @@ vref0 ref0 0 0.6
 rref ref0 vref 10k
 
 * the regulator wired as in ldo.sp
-xbias vin 0 vbp ldo_bias
+xbias vin 0 vbp vin 0 ldo_bias
 xea vin 0 vbp fb vref n1 vg ldo_ea
 xcomp n1 vg 0 ldo_comp
 xpass vin vg vout 0 ldo_pass

@@ -62,6 +62,30 @@ def burst_wave():
     return points, time, vout
 
 
+ENABLE_STOP = 120e-6
+
+
+def enable_wave():
+    """Supply ramp, en high from 40 to 80 us and discharge, sampled every 200 ns.
+
+    en crosses half of vin at 41 and 80.6 us. vout then peaks at 1.08 V, settles
+    at 1.0 V 5.333 us after the rising crossing and falls under 50 mV at 90 us.
+    With en low, vout reaches 30 mV on the supply ramp and 20 mV at the end, and
+    the supply current is 1.5 uA before the rising edge and 0.8 uA at the end.
+    """
+    us = 1e-6
+    time = np.linspace(0, ENABLE_STOP, 601)
+    vin = np.interp(time, [0, 10 * us, ENABLE_STOP], [0, 1.8, 1.8])
+    en = np.interp(time, [0, 40.2 * us, 41.8 * us, 80.2 * us, 81 * us, ENABLE_STOP], [0, 0, 1.8, 1.8, 0, 0])
+    shape = [(0, 0), (10, 0.03), (20, 0.01), (41, 0.01), (44, 1.08), (46, 0.97), (47, 1.0), (80.6, 1.0),
+             (85, 0.2), (91, 0.02), (100, 0.045), (104, 0.02), (120, 0.02)]
+    vout = np.interp(time, [t * us for t, _ in shape], [v for _, v in shape])
+    supply = [(0, 0), (1, 50e-6), (10, 50e-6), (12, 6e-6), (35, 1.5e-6), (40.2, 1.5e-6), (42, 10e-3),
+              (80.6, 10e-3), (82, 20e-6), (90, 2.4e-6), (115, 0.9e-6), (120, 0.7e-6)]
+    isup = np.interp(time, [t * us for t, _ in supply], [i for _, i in supply])
+    return time, vout, en, vin, isup
+
+
 def main():
     # a supply ramp whose run stopped at 30 us of its 40 us
     time, vout = startup_wave(40e-6)
@@ -110,6 +134,18 @@ def main():
         handle.write("vout_op_v = 1.0012\nibias_op_ua = 5.1\n")
     with open(os.path.join(HERE, "op_dead_bias.txt"), "w") as handle:
         handle.write("vout_op_v = 0.0213\nibias_op_ua = 2.3e-06\n")
+
+    # en high from 40 to 80 us of a 120 us run, whole, stopped at 100 us and garbled
+    columns = ["time", "v(vout)", "v(en)", "v(vin)", "isup"]
+    time, vout, en, vin, isup = enable_wave()
+    write_table("enable_whole.dat", columns, zip(time, vout, en, vin, isup))
+    keep = time <= 100e-6
+    write_table("enable_truncated.dat", columns, zip(time[keep], vout[keep], en[keep], vin[keep], isup[keep]))
+    with open(os.path.join(HERE, "enable_whole.dat")) as handle:
+        lines = handle.readlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    with open(os.path.join(HERE, "enable_garbled.dat"), "w") as handle:
+        handle.writelines(lines)
 
 
 if __name__ == "__main__":

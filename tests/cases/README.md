@@ -14,6 +14,9 @@ The measurement tests read these inputs. All of them are the project's own.
 | burst_whole.dat | make_cases.py | vout on that burst, with undershoots of 40, 10 and 60 mV and overshoots of 30, 12 and 45 mV, ringing up to 1.02 V after the partial rise, and the third rise starting from 1.01 V before vout has settled |
 | burst_truncated.dat | make_cases.py | the same waveform, stopped at 110 us of its 140 us |
 | burst_garbled.dat | make_cases.py | burst_whole.dat with one unparsable number |
+| enable_whole.dat | make_cases.py | an enable run of 120 us with en high from 40 to 80 us, in which vout settles 5.333 us after en crosses half of vin at 41 us and falls under 50 mV at 90 us, and the supply current with en low is 1.5 uA before the rising edge and 0.8 uA at the end |
+| enable_truncated.dat | make_cases.py | the same run, stopped at 100 us of its 120 us |
+| enable_garbled.dat | make_cases.py | enable_whole.dat with one unparsable number |
 | datasheet_values.csv | hand-written | a values table of the dc rows at the three corners, with tt neither least nor greatest and the order of the other two corners reversed between the loads |
 | datasheet_values_garbled.csv | hand-written | the same table with one unparsable value |
 | datasheet_line_values.csv | hand-written | a values table of the dc rows at tt with vin at 1.7 and 1.95 V |
@@ -21,7 +24,8 @@ The measurement tests read these inputs. All of them are the project's own.
 | loop_dead_bias.sp | hand-written | the loop testbench with vbp tied to vin, which the loop measurement must refuse |
 | loop_live_bias.sp | hand-written | its twin with the bias connected, which the loop measurement must accept |
 | crossings/blocks/tt_passives_low/*.log | a run of `make crossings` | the logs of every block testbench at one crossing, each ending in its exit status |
-| crossings/ldo/ss_cold_high_vdd/*.log, crossings/ldo/ff_hot_low_vdd/*.log | a run of `make crossings` | the logs of the whole-regulator loop and start-up runs at the two supply crossings |
+| crossings/ldo/ss_cold_high_vdd/loop.log, startup.log and the same at ff_hot_low_vdd | a run of `make crossings` | the logs of the whole-regulator loop and start-up runs at the two supply crossings |
+| crossings/ldo/ss_cold_high_vdd/enable.log, crossings/ldo/ff_hot_low_vdd/enable.log | a run of `make crossings` | the logs of the whole-regulator enable runs at the two supply crossings, from a later run than the loop and start-up logs |
 | crossings/loop_refused.log | hand-written | a loop log whose 10 mA run the loop measurement refused |
 | crossings/ldo_comp_loop_failed.log | hand-written | a block testbench log of a run that stopped out of regulation |
 
