@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Findings D1 to D4 and T1 to T5 were made on the signed-off circuit and on the plan for the trim and power-down. D1 to D4 and T5 led to the mirror and filter on the specified devices, and T1 to T4 to the trim. T6 was found while the trim was built. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from the runs of ``make datasheet``, which run the testbenches of ``signoff/ldo.toml`` at the three corners with ldo_ea, ldo_div and ldo_trim extracted from their layouts, unless another run is named.
+Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Findings D1 to D4 and T1 to T5 were made on the signed-off circuit and on the plan for the trim and power-down. D1 to D4 and T5 led to the mirror and filter on the specified devices, and T1 to T4 to the trim. T6 was found while the trim was built, and P1 to P3 while power-down was built. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from the runs of ``make datasheet``, which run the testbenches of ``signoff/ldo.toml`` at the three corners with ldo_ea, ldo_div and ldo_trim extracted from their layouts, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -42,13 +42,13 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - vout follows vin before the pair conducts, overshoots, and can dip below the band after the amplifier leaves saturation.
      - medium
      - Start-up budgeted as pair turn-on, recovery and fall into the band without a dip.
-     - startup bench at every corner and both loads, printing settle_us, vpeak_v and vdip_v. Worst settling 10.24 us at ss_cold and 10 mA.
+     - startup bench at every corner and both loads, printing settle_us, vpeak_v and vdip_v. Worst settling 10.30 us at ss_cold and 10 mA.
    * - R6
      - The model lacked the law that sets the undershoot
      - At 0.1 mA the follower is in weak inversion, so a square-law model reads the undershoot about 65 % low.
      - medium
      - EKV pass device with gate capacitances, fitted per corner from a DC sweep of ldo_pass.
-     - the model bench of ``signoff/ldo.toml``, which fits the EKV law to a gate sweep of ldo_pass from 0.05 to 15 mA at each corner, refuses a law that misses the sweep by more than 5 mV, and meets model_undershoot at every corner (-3.48 % at tt, -2.50 % at ss_cold, -6.78 % at ff_hot).
+     - the model bench of ``signoff/ldo.toml``, which fits the EKV law to a gate sweep of ldo_pass from 0.05 to 15 mA at each corner, refuses a law that misses the sweep by more than 5 mV, and meets model_undershoot at every corner (-3.37 % at tt, -3.17 % at ss_cold, -5.30 % at ff_hot).
    * - R7
      - An ldo_ea testbench alone could not measure the offset row
      - Without the compensation, the pass gate and the load, the loop oscillates or sits at vg = 0.6 V.
@@ -60,19 +60,19 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - Divider and pair give about 48 nV/rtHz at vout, about 107 uVrms over twice a 2.5 MHz unity-gain frequency.
      - low
      - Noise line in the budget, weak-inversion pair.
-     - noise bench at every corner and both loads. The stretch row is met at every corner and both loads, the worst 93.5 uVrms at ff_hot and 0.1 mA with the drawn blocks extracted (96.0 uVrms before the trim). The first circuit gave 152 uVrms at tt and 178 uVrms at ff_hot.
+     - noise bench at every corner and both loads. The stretch row is met at every corner and both loads, the worst 93.6 uVrms at ff_hot and 0.1 mA with the drawn blocks extracted (96.0 uVrms before the trim). The first circuit gave 152 uVrms at tt and 178 uVrms at ff_hot.
    * - R9
      - Pass-device threshold at ss_cold
      - A hand estimate put vg above 1.42 V at W = 1.5 mm; a single-device run contradicted it.
      - low
-     - Width set by simulation at ss_cold: six 100 um fingers at L = 0.55 um give vg = 1.276 V at 10 mA.
-     - dc bench, which prints vg_v and vsd7_v at every corner and both loads (vsd7_v 0.42 V at ss_cold, 10 mA).
+     - Width set by simulation at ss_cold: six 100 um fingers at L = 0.55 um give vg = 1.276 V at 10 mA, and 1.284 V behind the supply switch of P1.
+     - dc bench, which prints vg_v and vsd7_v at every corner and both loads (vsd7_v 0.41 V at ss_cold, 10 mA, behind the supply switch of P1).
    * - C1
      - The mirror load sets the noise and much of the random offset
      - At tt and 0.1 mA, M3 and M4 gave 81 % of the output noise power at 100 kHz, with gm3 = 68 uS against gm1 = 74 uS a side.
      - high
      - An 11.6 kOhm res_high_po source resistor under each mirror and sink unit; tail 20 uA, second stage 40 uA, Cc 4.5 pF, a filtered vbp. With the mirror now three 8.25/1.2 um nfet_01v8 fingers a side (D1), gm3,eff/gm1 is 0.355 at tt. The mirror's flicker noise gives it 44 % of the noise power at 100 kHz, while the integrated noise fell. M6 is 0.5 % under the rule's width.
-     - noise bench at every corner (82.9 / 72.6 uVrms at tt); per-device noise record at 100 kHz in doc/design_notes.md, before and after; output_error row; ldo_ea_m6 block testbench for the M6 width.
+     - noise bench at every corner (82.9 / 72.3 uVrms at tt); per-device noise record at 100 kHz in doc/design_notes.md, before and after; output_error row; ldo_ea_m6 block testbench for the M6 width.
    * - C2
      - ldo_comp had no ground pin
      - The body of Rz and the wire estimate of its inner node were tied to vg.
@@ -168,10 +168,28 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - A 10/10 um pfet_01v8 unit at the bias's source-gate voltage gives 0.46 to 0.50 pF where the low-threshold unit gave 0.73 pF, so 24 units make 11 to 12 pF.
      - low
      - 42 pfet_01v8 units, 19.4 pF at ff_hot, 20.0 pF at tt and 21.3 pF at ss_cold, and a 25 kOhm resistor from the bias diode to vbp.
-     - ldo_bias_filter block testbench at every corner and crossing, held to 17 pF by ``make crossings`` (18.5 pF at the least); noise bench at every corner; startup bench (worst 10.24 us).
+     - ldo_bias_filter block testbench at every corner and crossing, held to 17 pF by ``make crossings`` (18.5 pF at the least); noise bench at every corner; startup bench (worst 10.30 us).
    * - T6
      - The switch tree loads the divider's tap
      - The tree puts 1.3 pF on the trim section and the layout about 0.5 pF more. With the string's 9.6 kOhm that is a pole near 10 MHz in the feedback factor, which took the phase margin at ff_hot and 0.1 mA to 77.5 degrees and the noise there to 114.2 uVrms, over the 100 uVrms stretch row (ldo_ea and ldo_trim extracted).
      - medium
      - A 2.45 pF MIM capacitor in ldo_div from th to sns, near 1.5 times the capacitance below th, which keeps the ratio flat with frequency. Its bottom plate is on sns.
-     - loop and noise benches at every corner: worst phase margin 90.5 degrees, noise 73.4 to 93.5 uVrms at 0.1 mA; the comparison of capacitors in doc/design_notes.md.
+     - loop and noise benches at every corner: worst phase margin 90.5 degrees, noise 73.4 to 93.6 uVrms at 0.1 mA; the comparison of capacitors in doc/design_notes.md.
+   * - P1
+     - The native follower cannot be turned off from its gate
+     - With Vgs = 0 and 1.95 V on its drain, one 100/0.55 um finger conducts 1.85 mA at tt, 0.53 mA at ss_cold and 3.06 mA at ff_hot (single-device runs of the kit's models). With vg pulled to vss, vout floats up to where the follower's negative Vgs balances its leakage, and with vout held at 0 V the six fingers draw about 11 mA at tt.
+     - high
+     - A supply switch of eight 100/0.25 um pfet_01v8 fingers in ldo_en from vin to the follower's drain, gate on off. It drops 79.1 mV at ss_cold and 10 mA against the 0.1 V budget and leaves M7 0.411 V. L = 0.25 um, because at 0.15 um an off 100 um finger leaks 8.1 uA at ff_hot. An NMOS discharges vout and another pulls vg to vss.
+     - dc bench, which prints vsw_v at every corner and both loads; enable bench at every corner and both loads (``signoff run signoff/ldo.toml``): shutdown current 0.0018 uA at tt, 0.0002 uA at ss_cold and 0.51 uA at ff_hot, output with en low at most 5.04 mV through the supply ramp and after power-down, discharge to 50 mV within 0.50 us.
+   * - P2
+     - Nothing restarts the bias when en rises with the supply up
+     - The beta-multiplier's start-up acts on a supply ramp. When en rises with the supply already up, no ramp disturbs the zero-current state, and a core that is only released stays off, so vg and vout never come up.
+     - high
+     - While en is low, off holds vbn at vss and the start-up branch off. When off falls, the start-up pull-up, whose gate is vbn, drives the kick device at once, and the core starts as it does on a ramp.
+     - enable bench, enable_startup row at every corner and both loads: 1.42 to 4.93 us from en's crossing of half of vin (limit 20 us), and a final vout outside 1.0 V +- 15 mV is refused. ``make crossings`` runs it at both supply crossings (doc/crossings.md). The startup bench, with en tied to vin through 10 kOhm, still settles in 7.27 to 10.30 us.
+   * - P3
+     - A start-up branch left running draws current in power-down
+     - With vbn held at vss the start-up pull-up turns the kick device on, which pulls the diode node against vbp held at vin: 35.3 uA with en low at tt.
+     - medium
+     - A series pfet_01v8 on off in the pull-up and an nfet_01v8 on off at the sense node hold the branch off while en is low.
+     - faults check of ``signoff/ldo.toml``: startup_ungated, which removes both, is caught by spec:shutdown_current. A discharge device gated by en instead of off moves no enable row (the divider still discharges vout), so it is not the planted fault, as doc/design_notes.md records.

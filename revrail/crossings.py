@@ -22,7 +22,7 @@ WHOLE_RUNS = {
     "ss_cold_high_vdd": ("ss_cold", 1.95),
     "ff_hot_low_vdd": ("ff_hot", 1.7),
 }
-WHOLE_BENCHES = ["loop", "startup"]
+WHOLE_BENCHES = ["loop", "startup", "enable"]
 
 LOADS_MA = (0.1, 10.0)
 
@@ -122,6 +122,11 @@ BENCHES = {
         shown=("settle_us", "ibias_ua", "vpeak_v"),
         limits=(Limit(("settle_us",), "max", 20, "us"),
                 Limit(("ibias_ua",), "min", 1, "uA")),
+        loads=True, whole=True),
+    "enable": Bench(
+        shown=("settle_us", "ioff_ua", "vout_off_mv", "toff_us"),
+        limits=(Limit(("settle_us",), "max", 20, "us"),
+                Limit(("vout_off_mv",), "max", 50, "mV")),
         loads=True, whole=True),
 }
 
@@ -359,11 +364,11 @@ def render(results, block_names, corners, root):
         "The sign-off corners pair slow devices with the cold, low supply and high resistors and capacitors, "
         "and fast devices with the hot, high supply and low resistors and capacitors. The crossings below break "
         "those pairings. Every block testbench of `benches/blocks/` is run once at each crossing with "
-        "`benches/blocks/run`, and the whole-regulator loop and start-up testbenches are run with `signoff sim` "
-        "at the two supply crossings, at 0.1 and 10 mA. The passives of a whole-regulator run are fixed by its "
-        "sign-off corner, so the four passive crossings are covered by the block testbenches alone. "
+        "`benches/blocks/run`, and the whole-regulator loop, start-up and enable testbenches are run with "
+        "`signoff sim` at the two supply crossings, at 0.1 and 10 mA. The passives of a whole-regulator run are "
+        "fixed by its sign-off corner, so the four passive crossings are covered by the block testbenches alone. "
         "The block testbenches simulate every block from its schematic, and the whole-regulator runs use "
-        "ldo_ea extracted from its layout, as `signoff/ldo.toml` gives it.")
+        "ldo_ea, ldo_div and ldo_trim extracted from their layouts, as `signoff/ldo.toml` gives them.")
     lines.append("")
     lines += table(["Crossing", "Devices", "Resistors and capacitors", "Temperature", "Supply"],
                    [describe_crossing(corners, crossing) for crossing in results])

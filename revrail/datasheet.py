@@ -15,6 +15,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .data import MeasurementError, read_table, read_values
+from .enable import COLUMNS as ENABLE_COLUMNS
 from .loop import margins, read_loop
 from .noise import spot_density
 from .operating import check_regulating
@@ -78,7 +79,7 @@ def planned_runs():
         runs.append(Run(f"{corner}/line", "dc", corner,
                         ("--samples", "0", "--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in LINE_VDD))))
         runs += [Run(f"{corner}/{bench}", bench, corner)
-                 for bench in ("loop", "step", "psrr", "startup", "noise", "model", "trim")]
+                 for bench in ("loop", "step", "psrr", "startup", "noise", "enable", "model", "trim")]
     runs += [Run(cell, "lvs") for cell in DRAWN]
     return runs
 
@@ -266,6 +267,43 @@ def trim_figures(values, corner, log):
     return figures
 
 
+ENABLE_PRINTED = ("settle_us", "ioff_ua", "vout_off_mv", "toff_us")
+
+
+def enable_figures(logs):
+    """Power-down figures of one corner, from the post logs of its enable runs by load."""
+    figures = {}
+    currents = []
+    for load in LOADS:
+        name = LOAD_NAMES[load]
+        printed = read_values(logs[load], ENABLE_PRINTED)
+        figures[f"enable_settle_{name}"] = printed["settle_us"]
+        figures[f"vout_off_{name}"] = printed["vout_off_mv"]
+        figures[f"discharge_{name}"] = printed["toff_us"]
+        currents.append(printed["ioff_ua"])
+    # the load is off whenever en is low, so both runs measure the same leakage
+    figures["ioff"] = max(currents)
+    return figures
+
+
+OPERATING_PRINTED = ("vg_v", "vsd1_v", "vsd5_v", "vsd7_v", "vsw_v")
+
+
+def operating_figures(light_log, heavy_log):
+    """Operating points from the run logs of the dc runs at 0.1 and 10 mA."""
+    light = read_values(light_log, OPERATING_PRINTED)
+    heavy = read_values(heavy_log, OPERATING_PRINTED)
+    return {
+        "vsw_10m": heavy["vsw_v"],
+        "vg_10m": heavy["vg_v"],
+        "gate_margin_10m": GATE_CEILING - heavy["vg_v"],
+        "vsd7_10m": heavy["vsd7_v"],
+        "vsd5_100u": light["vsd5_v"],
+        "vsd5_10m": heavy["vsd5_v"],
+        "vsd1_100u": light["vsd1_v"],
+    }
+
+
 def psrr_figures(path):
     rejection = read_rejection(path, PSRR_FREQUENCIES.values())
     return {f"psrr_{name}": rejection[at] for name, at in PSRR_FREQUENCIES.items()}
@@ -316,15 +354,10 @@ def corner_figures(root, corner):
     figures.update(trim_figures(read_values_csv(os.path.join(trim, "values.csv")), corner,
                                 os.path.join(trim, "trim", corner, "command.log")))
 
-    names = ["vg_v", "vsd1_v", "vsd5_v", "vsd7_v"]
-    light = read_values(os.path.join(bench_folder(root, corner, "dc", 1e-4), "run.log"), names)
-    heavy = read_values(os.path.join(bench_folder(root, corner, "dc", 1e-2), "run.log"), names)
-    figures["vg_10m"] = heavy["vg_v"]
-    figures["gate_margin_10m"] = GATE_CEILING - heavy["vg_v"]
-    figures["vsd7_10m"] = heavy["vsd7_v"]
-    figures["vsd5_100u"] = light["vsd5_v"]
-    figures["vsd5_10m"] = heavy["vsd5_v"]
-    figures["vsd1_100u"] = light["vsd1_v"]
+    figures.update(operating_figures(os.path.join(bench_folder(root, corner, "dc", 1e-4), "run.log"),
+                                     os.path.join(bench_folder(root, corner, "dc", 1e-2), "run.log")))
+    figures.update(enable_figures({load: os.path.join(bench_folder(root, corner, "enable", load), "post.log")
+                                   for load in LOADS}))
     return figures
 
 
@@ -382,6 +415,7 @@ def catalogue():
     for load in LOADS:
         name, text = LOAD_NAMES[load], LOAD_TEXT[load]
         add(f"line_regulation_{name}", "dc", "Line regulation", f"vin 1.7 to 1.95 V, {text}", "mV/V", 2, "line")
+    add("vsw_10m", "dc", "Drop across the supply switch", "10 mA", "V", 3, "dc")
 
     for load in LOADS:
         name, text = LOAD_NAMES[load], LOAD_TEXT[load]
@@ -408,6 +442,20 @@ def catalogue():
         name, text = LOAD_NAMES[load], LOAD_TEXT[load]
         add(f"ibias_startup_{name}", "transient", "Bias current after start-up", text, "uA", 2, "startup",
             ("bias_startup",))
+
+    for load in LOADS:
+        name, text = LOAD_NAMES[load], LOAD_TEXT[load]
+        add(f"enable_settle_{name}", "powerdown", "Start-up time from en, within 2 %", f"{text}, supply up", "us", 2,
+            "enable", ("enable_startup",))
+    add("ioff", "powerdown", "Shutdown current", "en low, 50 pF alone on vout", "uA", 4, "enable",
+        ("shutdown_current",))
+    for load in LOADS:
+        name, text = LOAD_NAMES[load], LOAD_TEXT[load]
+        add(f"vout_off_{name}", "powerdown", "Output with en low", f"supply ramp, and power-down from {text}", "mV", 1,
+            "enable", ("vout_off",))
+    for load in LOADS:
+        name, text = LOAD_NAMES[load], LOAD_TEXT[load]
+        add(f"discharge_{name}", "powerdown", "Discharge time to 50 mV", f"from {text}", "us", 2, "enable")
 
     for cell in DRAWN:
         add(f"area_{cell}", "layout", f"Drawn area of {cell}", "", "um2", 1, cell)
@@ -771,6 +819,8 @@ PLOTS_MADE = {
     "noise": Plot("noise", "Output noise density with the reference path noiseless.", "noise"),
     "trim": Plot("trim", "Output voltage against the trim code at 0.1 mA, each corner at its own temperature and "
                  "supply, without mismatch.", "trim"),
+    "enable": Plot("enable", "Output voltage at 10 mA as en rises at 40 us and falls at 80 us with the supply up, "
+                   "and en below it.", "enable"),
 }
 
 VIEW_TEXT = {
@@ -925,7 +975,7 @@ def render_document(doc, limits_path=LIMITS, pending="signoff/pending", crossing
         template = handle.read()
     rows = read_electrical(os.path.join(doc, "datasheet", "electrical.csv"))
     runs = read_runs(os.path.join(doc, "datasheet", "runs.csv"))
-    # the trim rows are the project's own, in the configuration beside the locked limits
+    # the trim and power-down rows are the project's own, in the configuration beside the locked limits
     limits = read_limits(limits_path)
     limits["spec"] = limits.get("spec", []) + read_limits(config_path).get("spec", [])
     text = render(template, rows, runs, limits, pending,
@@ -967,6 +1017,12 @@ def noise_curves(root):
                                ["frequency", "onoise_spectrum"])
             curves[(corner, load)] = (table["frequency"], table["onoise_spectrum"])
     return curves
+
+
+def enable_curves(root):
+    return {corner: read_table(os.path.join(bench_folder(root, corner, "enable", 1e-2), "enable.dat"),
+                               ENABLE_COLUMNS)
+            for corner in CORNERS}
 
 
 def trim_curves(root):
@@ -1080,6 +1136,26 @@ def plot_trim(curves, path, note):
     save(figure, path, note)
 
 
+def plot_enable(curves, path, note):
+    figure, axes = new_figure(2, 2, 4.6, sharex="col", sharey="row", gridspec_kw={"height_ratios": (3, 1)})
+    windows = ((39, 49, "en rises"), (79.5, 82, "en falls"))
+    for column, (start, stop, title) in enumerate(windows):
+        upper, lower = axes[column], axes[column + 2]
+        for corner, table in curves.items():
+            time = table["time"] * 1e6
+            upper.plot(time, table["v(vout)"], color=COLOURS.get(corner), label=corner, linewidth=1)
+            lower.plot(time, table["v(en)"], color=COLOURS.get(corner), linewidth=1)
+        upper.set_xlim(start, stop)
+        upper.set_title(title, fontsize=9)
+        lower.set_xlabel("time (us)")
+        for axis in (upper, lower):
+            axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("vout (V)")
+    axes[2].set_ylabel("en (V)")
+    axes[0].legend(fontsize=8)
+    save(figure, path, note)
+
+
 def plot_all(root, out):
     views = {}
     for run in planned_runs():
@@ -1090,6 +1166,7 @@ def plot_all(root, out):
     plot_psrr(psrr_curves(root), os.path.join(out, "psrr.png"), run_note("psrr", views["psrr"]))
     plot_noise(noise_curves(root), os.path.join(out, "noise.png"), run_note("noise", views["noise"]))
     plot_trim(trim_curves(root), os.path.join(out, "trim.png"), run_note("trim", views["trim"]))
+    plot_enable(enable_curves(root), os.path.join(out, "enable.png"), run_note("enable", views["enable"]))
 
 
 def main(arguments=None):

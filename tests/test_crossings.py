@@ -55,6 +55,18 @@ def test_sim_log_gives_one_record_a_load():
     assert records[0]["pm_deg"] == pytest.approx(90.351)
 
 
+@pytest.mark.parametrize("crossing", list(WHOLE_RUNS))
+@pytest.mark.parametrize("name", crossings.WHOLE_BENCHES)
+def test_every_whole_log_gives_its_figures_at_both_loads(name, crossing):
+    corner, vdd = WHOLE_RUNS[crossing]
+    path = os.path.join(CASES, "ldo", crossing, name + ".log")
+    records, status, messages = read_sim_log(path, name, corner, vdd)
+    assert status == 0 and messages == []
+    assert [record["iload_ma"] for record in records] == pytest.approx([0.1, 10])
+    for record in records:
+        assert set(BENCHES[name].shown) <= set(record)
+
+
 def test_sim_log_at_another_supply_is_refused():
     path = os.path.join(CASES, "ldo", "ff_hot_low_vdd", "loop.log")
     with pytest.raises(CrossingError):
@@ -73,9 +85,13 @@ def test_known_logs_give_the_table(tmp_path):
     assert "Do not edit by hand" in text.splitlines()[0]
     assert "| ff_hot_low_vdd | 90.351 / 104.26 |" in text
     assert "| tt_passives_low | 93.494 / 105.41 |" in text
-    row = "| ss_cold_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |"
+    row = "| ss_cold_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |"
     assert row in text
-    assert "All 52 results pass or are recorded." in text
+    row = "| ff_hot_low_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass | pass |"
+    assert row in text
+    row = "| ff_hot_low_vdd | 1.2574 / 1.5517 | 0.31986 / 0.31986 | 3.6416 / 3.6416 | 0.44853 / 0.2248 | pass |"
+    assert row in text
+    assert "All 54 results pass or are recorded." in text
 
 
 def passing_records(name):
@@ -83,7 +99,7 @@ def passing_records(name):
     values = {
         "ibias_ua": 5, "istart_ua": 0.1, "ibias_20us_ua": 5, "ibias_20us_zero_ua": 5,
         "pm_deg": 70, "vout_v": 1.0, "vos_mv": 0.1, "vsd1_v": 0.3, "vsd5_v": 0.5, "filter_pf": 19, "itail_ua": 10,
-        "vg_10m_v": 1.2, "headroom_10m_v": 0.6, "settle_us": 8, "rtap_ohm": 2000,
+        "vg_10m_v": 1.2, "headroom_10m_v": 0.6, "settle_us": 8, "rtap_ohm": 2000, "vout_off_mv": 5,
     }
     bench = BENCHES[name]
     record = {figure: values.get(figure, 1.0) for figure in bench.shown}
@@ -114,6 +130,8 @@ EDGES = [
     ("loop", "pm_deg", 44.99, 45.0),
     ("startup", "settle_us", 20.01, 20.0),
     ("startup", "ibias_ua", 0.999, 1.0),
+    ("enable", "settle_us", 20.01, 20.0),
+    ("enable", "vout_off_mv", 50.01, 50.0),
 ]
 
 

@@ -1,18 +1,20 @@
 import math
 import os
+import re
 import shutil
 
 import pytest
 
 from revrail import datasheet, records
 from revrail.data import MeasurementError
-from revrail.datasheet import (dc_figures, line_figures, psrr_figures, read_electrical, read_limits, read_values_csv,
-                               render, summarize, write_electrical)
+from revrail.datasheet import (dc_figures, enable_figures, line_figures, operating_figures, psrr_figures,
+                               read_electrical, read_limits, read_values_csv, render, summarize, write_electrical)
 from revrail.records import CORNERS, DatasheetError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(__file__))
 LIMITS = os.path.join(ROOT, "signoff", "ldo.limits.toml")
+CONFIG = os.path.join(ROOT, "signoff", "ldo.toml")
 
 
 def case_rows():
@@ -135,14 +137,20 @@ def test_table_round_trip(tmp_path):
         read_electrical(str(tmp_path / "none.csv"))
 
 
-def document(tmp_path, template, rows=None):
+def limits():
+    """The locked limits with the project's own rows, as the datasheet reads them."""
+    found = read_limits(LIMITS)
+    found["spec"] = found["spec"] + read_limits(CONFIG)["spec"]
+    return found
+
+
+def document(tmp_path, template, rows=None, runs=None):
     pending = tmp_path / "pending"
     pending.write_text("datasheet     the datasheet is not written\n")
     crossings = tmp_path / "crossings.md"
     crossings.write_text("# Corner crossings\n\n## Summary\n\nAll 46 results pass or are recorded.\n\n## ldo_bias_dc\n")
-    runs = [{"run": "tt/dc", "bench": "dc", "corner": "tt", "command": "signoff sim", "view": "extracted"}]
-    return render(template, rows or case_rows(), runs, read_limits(LIMITS), str(pending), str(crossings),
-                  str(tmp_path))
+    runs = runs or [{"run": "tt/dc", "bench": "dc", "corner": "tt", "command": "signoff sim", "view": "extracted"}]
+    return render(template, rows or case_rows(), runs, limits(), str(pending), str(crossings), str(tmp_path))
 
 
 def test_render_fills_placeholders(tmp_path):
@@ -225,3 +233,123 @@ def test_every_run_has_its_own_folder_and_one_core():
         assert words[words.index("-j") + 1] == "1"
         assert words[words.index("--out") + 1] == os.path.join("build/datasheet", run.name)
     assert all(run.corner in CORNERS for run in runs if run.bench != "lvs")
+
+
+# power-down
+
+# settle_us, ioff_ua, vout_off_mv and toff_us of each corner's enable runs at 0.1 and 10 mA
+ENABLE_CASES = {
+    "tt": {1e-4: (2.5, 0.0018, 5.0, 0.42), 1e-2: (2.9, 0.0017, 5.0, 0.25)},
+    "ss_cold": {1e-4: (4.5, 0.0002, 3.4, 0.40), 1e-2: (4.9, 0.0003, 62.0, 0.26)},
+    "ff_hot": {1e-4: (1.4, 1.2, 4.0, 0.38), 1e-2: (1.8, 1.1, 4.0, 0.19)},
+}
+
+
+def enable_logs(folder, corner, text=None):
+    logs = {}
+    for load, (settle, ioff, vout_off, toff) in ENABLE_CASES[corner].items():
+        path = folder / f"{corner}_{load:g}.log"
+        path.write_text(text or f"settle_us = {settle}\nvfinal_v = 1.0002\nioff_ua = {ioff}\n"
+                                f"vout_off_mv = {vout_off}\ntoff_us = {toff}\n")
+        logs[load] = str(path)
+    return logs
+
+
+def enable_rows(tmp_path):
+    return summarize({corner: enable_figures(enable_logs(tmp_path, corner)) for corner in CORNERS})
+
+
+def test_enable_figures_by_load_and_corner(tmp_path):
+    rows = by_key(enable_rows(tmp_path))
+    # the shutdown current is the larger of the two runs at each corner
+    assert rows["ioff"].values == {"tt": 0.0018, "ss_cold": 0.0003, "ff_hot": 1.2}
+    settle = rows["enable_settle_10m"]
+    assert (settle.least, settle.typical, settle.greatest) == (1.8, 2.9, 4.9)
+    assert rows["vout_off_100u"].values == {"tt": 5.0, "ss_cold": 3.4, "ff_hot": 4.0}
+    assert rows["discharge_10m"].values == {"tt": 0.25, "ss_cold": 0.26, "ff_hot": 0.19}
+
+
+def test_power_down_table_names_its_rows(tmp_path):
+    text = document(tmp_path, "{{table:electrical:powerdown}}\n\nOff at ss_cold, {{value:ioff:ss_cold}}.\n",
+                    enable_rows(tmp_path))
+    rows = [
+        "| Start-up time from en, within 2 % | 10 mA, supply up | 1.80 | 2.90 | 4.90 | us | at most 20 | enable |",
+        # the shutdown current is limited at tt alone, so 1.2 uA at ff_hot is no miss
+        "| Shutdown current | en low, 50 pF alone on vout | 0.0003 | 0.0018 | 1.2000 | uA | at most 1 at tt |",
+        "| Output with en low | supply ramp, and power-down from 10 mA | 4.0 | 5.0 | 62.0 | mV | at most 50, missed at ss_cold |",
+    ]
+    for row in rows:
+        assert row in text
+    assert "| Discharge time to 50 mV | from 0.1 mA | 0.38 | 0.42 | 0.42 | us |  | enable |" in text
+    assert "Off at ss_cold, 0.0003 uA." in text
+
+
+def test_garbled_or_missing_enable_figure_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        enable_figures(enable_logs(tmp_path, "tt", "settle_us = 2.5\nioff_ua = 0.0O18\nvout_off_mv = 5.0\n"
+                                                   "toff_us = 0.42\n"))
+    with pytest.raises(MeasurementError):
+        enable_figures(enable_logs(tmp_path, "tt", "settle_us = 2.5\nioff_ua = 0.0018\nvout_off_mv = 5.0\n"))
+    with pytest.raises(MeasurementError):
+        enable_figures({load: str(tmp_path / "none.log") for load in (1e-4, 1e-2)})
+
+
+def run_log(path, vg, vsw):
+    path.write_text(f"vout_v = 1.0002\nvg_v = {vg}\nvsd1_v = 0.21\nvsd5_v = 0.33\nvsd7_v = 0.57\nvsw_v = {vsw}\n")
+    return str(path)
+
+
+def test_supply_switch_drop_at_10_ma(tmp_path):
+    drops = {"tt": 0.068, "ss_cold": 0.079, "ff_hot": 0.059}
+    values = read_values_csv(os.path.join(CASES, "datasheet_values.csv"))
+    by_corner = {}
+    for corner in CORNERS:
+        by_corner[corner] = dc_figures(values, corner)
+        by_corner[corner].update(operating_figures(run_log(tmp_path / f"{corner}_light.log", 1.05, 0.001),
+                                                   run_log(tmp_path / f"{corner}_heavy.log", 1.2, drops[corner])))
+    rows = summarize(by_corner)
+    assert by_key(rows)["gate_margin_10m"].values["tt"] == pytest.approx(0.25)
+    text = document(tmp_path, "{{table:electrical:dc}}\n\nAt ss_cold {{value:vsw_10m:ss_cold}}.\n", rows)
+    assert "| Drop across the supply switch | 10 mA | 0.059 | 0.068 | 0.079 | V |  | dc |" in text
+    assert "At ss_cold 0.079 V." in text
+
+
+def test_garbled_operating_point_fails(tmp_path):
+    light = run_log(tmp_path / "light.log", 1.05, 0.001)
+    heavy = tmp_path / "heavy.log"
+    run_log(heavy, 1.2, "0.07x")
+    with pytest.raises(MeasurementError):
+        operating_figures(light, str(heavy))
+    heavy.write_text(heavy.read_text().replace("vsw_v = 0.07x\n", ""))
+    with pytest.raises(MeasurementError):
+        operating_figures(light, str(heavy))
+
+
+def test_enable_runs_at_every_corner():
+    runs = [run for run in datasheet.planned_runs() if run.bench == "enable"]
+    assert sorted(run.name for run in runs) == sorted(f"{corner}/enable" for corner in CORNERS)
+
+
+def test_enable_plot_names_its_runs(tmp_path):
+    (tmp_path / "datasheet").mkdir()
+    (tmp_path / "datasheet" / "enable.png").write_bytes(b"")
+    runs = [{"run": f"{corner}/enable", "bench": "enable", "corner": corner, "command": "signoff sim",
+             "view": "extracted"} for corner in CORNERS]
+    text = document(tmp_path, "{{figure:enable}}\n", runs=runs)
+    assert "![enable](datasheet/enable.png)" in text
+    assert "Runs tt/enable, ss_cold/enable, ff_hot/enable, with ldo_ea, ldo_div and ldo_trim extracted" in text
+
+
+def test_template_asks_only_for_known_figures():
+    with open(os.path.join(ROOT, "doc", "datasheet.template.md")) as handle:
+        template = handle.read()
+    groups = {figure.group for figure in datasheet.FIGURES.values()}
+    for kind, argument in re.findall(r"\{\{([a-z]+):([^{}]*)\}\}", template):
+        if kind == "value":
+            key, _, which = argument.partition(":")
+            assert key in datasheet.FIGURES and which in ("min", "typ", "max", *CORNERS), argument
+        elif kind == "table" and argument.startswith("electrical:"):
+            assert argument.split(":")[1] in groups, argument
+        elif kind == "figure":
+            assert argument in datasheet.PLOTS_MADE or argument == "bursts", argument
+    assert "{{table:electrical:powerdown}}" in template and "{{figure:enable}}" in template

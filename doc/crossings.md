@@ -2,7 +2,7 @@
 
 # Corner crossings
 
-The sign-off corners pair slow devices with the cold, low supply and high resistors and capacitors, and fast devices with the hot, high supply and low resistors and capacitors. The crossings below break those pairings. Every block testbench of `benches/blocks/` is run once at each crossing with `benches/blocks/run`, and the whole-regulator loop and start-up testbenches are run with `signoff sim` at the two supply crossings, at 0.1 and 10 mA. The passives of a whole-regulator run are fixed by its sign-off corner, so the four passive crossings are covered by the block testbenches alone. The block testbenches simulate every block from its schematic, and the whole-regulator runs use ldo_ea extracted from its layout, as `signoff/ldo.toml` gives it.
+The sign-off corners pair slow devices with the cold, low supply and high resistors and capacitors, and fast devices with the hot, high supply and low resistors and capacitors. The crossings below break those pairings. Every block testbench of `benches/blocks/` is run once at each crossing with `benches/blocks/run`, and the whole-regulator loop, start-up and enable testbenches are run with `signoff sim` at the two supply crossings, at 0.1 and 10 mA. The passives of a whole-regulator run are fixed by its sign-off corner, so the four passive crossings are covered by the block testbenches alone. The block testbenches simulate every block from its schematic, and the whole-regulator runs use ldo_ea, ldo_div and ldo_trim extracted from their layouts, as `signoff/ldo.toml` gives them.
 
 | Crossing | Devices | Resistors and capacitors | Temperature | Supply |
 |---|---|---|---|---|
@@ -38,30 +38,32 @@ A result passes when the worst of its figures over both loads meets every limit 
 | loop | pm_deg | at least 45 deg |
 | startup | settle_us | at most 20 us |
 | startup | ibias_ua | at least 1 uA |
+| enable | settle_us | at most 20 us |
+| enable | vout_off_mv | at most 50 mV |
 
 ## Summary
 
-All 52 results pass or are recorded.
+All 54 results pass or are recorded.
 
-| Crossing | ldo_bias_dc | ldo_bias_filter | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass |
-| ff_hot_low_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass |
-| tt_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
-| tt_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
-| ss_cold_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
-| ff_hot_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
+| Crossing | ldo_bias_dc | ldo_bias_filter | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup | enable |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass | pass |
+| ff_hot_low_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass | pass |
+| tt_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |
+| tt_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |
+| ss_cold_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |
+| ff_hot_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |
 
 ## ldo_bias_dc
 
 | Crossing | ibias_ua | istart_ua | itail_ua | vin_vbp_v | Result |
 |---|---|---|---|---|---|
-| ss_cold_high_vdd | 3.6994 | 0.076005 | 7.2063 | 1.1335 | pass |
-| ff_hot_low_vdd | 6.9968 | 0.07108 | 13.505 | 0.89399 | pass |
-| tt_passives_high | 4.3343 | 0.060849 | 8.4122 | 1.0094 | pass |
-| tt_passives_low | 5.9936 | 0.055092 | 11.629 | 1.0289 | pass |
-| ss_cold_passives_low | 4.9792 | 0.0085584 | 9.5302 | 1.1477 | pass |
-| ff_hot_passives_high | 5.1602 | 0.20469 | 10.156 | 0.87207 | pass |
+| ss_cold_high_vdd | 3.6994 | 0.075302 | 7.2063 | 1.1335 | pass |
+| ff_hot_low_vdd | 6.9968 | 0.070426 | 13.505 | 0.89399 | pass |
+| tt_passives_high | 4.3343 | 0.060307 | 8.4121 | 1.0094 | pass |
+| tt_passives_low | 5.9936 | 0.054627 | 11.629 | 1.0289 | pass |
+| ss_cold_passives_low | 4.9792 | 0.0085292 | 9.5302 | 1.1477 | pass |
+| ff_hot_passives_high | 5.1602 | 0.20195 | 10.156 | 0.87207 | pass |
 
 ## ldo_bias_filter
 
@@ -78,19 +80,19 @@ All 52 results pass or are recorded.
 
 | Crossing | ibias_20us_ua | ibias_20us_zero_ua | t90_us | t90_zero_us | ibias_peak_ua | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high_vdd | 3.6991 | 3.6991 | 7.4896 | 7.4895 | 11.007 | pass |
-| ff_hot_low_vdd | 6.9968 | 6.9968 | 7.7099 | 7.71 | 6.9968 | pass |
-| tt_passives_high | 4.3341 | 4.3341 | 7.6982 | 7.6981 | 8.7468 | pass |
-| tt_passives_low | 5.9936 | 5.9936 | 7.7962 | 7.7962 | 9.1902 | pass |
-| ss_cold_passives_low | 4.9791 | 4.9791 | 8.5097 | 8.5096 | 10.601 | pass |
-| ff_hot_passives_high | 5.1601 | 5.1601 | 6.7455 | 6.7454 | 6.7632 | pass |
+| ss_cold_high_vdd | 3.6991 | 3.6991 | 7.5112 | 7.5112 | 11.115 | pass |
+| ff_hot_low_vdd | 6.9968 | 6.9968 | 7.7227 | 7.723 | 6.9968 | pass |
+| tt_passives_high | 4.334 | 4.334 | 7.7149 | 7.7148 | 8.7451 | pass |
+| tt_passives_low | 5.9936 | 5.9936 | 7.8121 | 7.812 | 9.2523 | pass |
+| ss_cold_passives_low | 4.9791 | 4.9791 | 8.5325 | 8.5325 | 10.638 | pass |
+| ff_hot_passives_high | 5.1601 | 5.1601 | 6.7583 | 6.7584 | 6.7868 | pass |
 
 ## ldo_comp_loop
 
 | Crossing | pm_deg at 0.1 / 10 mA | ugf_hz at 0.1 / 10 mA | gm_db at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
 | ss_cold_high_vdd | 106.37 / 111.22 | 2.4304e+06 / 2.0145e+06 | 10.168 / 12.466 | pass |
-| ff_hot_low_vdd | 92.108 / 105.89 | 3.0104e+06 / 2.6307e+06 | 14.841 / 13.674 | pass |
+| ff_hot_low_vdd | 92.108 / 105.89 | 3.0103e+06 / 2.6307e+06 | 14.841 / 13.674 | pass |
 | tt_passives_high | 104.46 / 110.38 | 2.0673e+06 / 1.7346e+06 | 12.036 / 13.256 | pass |
 | tt_passives_low | 93.494 / 105.41 | 3.418e+06 / 2.9467e+06 | 13.204 / 13.283 | pass |
 | ss_cold_passives_low | 94.597 / 104.35 | 3.7516e+06 / 3.1948e+06 | 11.552 / 12.9 | pass |
@@ -116,18 +118,18 @@ All 52 results pass or are recorded.
 | tt_passives_high | 1.0002 / 0.99974 | 0.11815 / -0.15033 | 0.45426 / 0.45408 | 0.60926 / 0.60461 | 17.07 / 17.059 | 0.90184 / 0.61969 | pass |
 | tt_passives_low | 1.0003 / 0.99983 | 0.14485 / -0.12089 | 0.45511 / 0.45494 | 0.58761 / 0.58295 | 23.574 / 23.559 | 0.89958 / 0.61944 | pass |
 | ss_cold_passives_low | 1.0003 / 0.99999 | 0.12394 / -0.042167 | 0.64398 / 0.64392 | 0.27971 / 0.27497 | 19.116 / 19.097 | 0.65767 / 0.41842 | pass |
-| ff_hot_passives_high | 1.0004 / 0.99956 | 0.20721 / -0.27021 | 0.2205 / 0.22013 | 1.0078 / 1.0033 | 20.736 / 20.726 | 1.226 / 0.89492 | pass |
+| ff_hot_passives_high | 1.0004 / 0.99956 | 0.2072 / -0.27021 | 0.2205 / 0.22013 | 1.0078 / 1.0033 | 20.736 / 20.726 | 1.226 / 0.89492 | pass |
 
 ## ldo_ea_m6
 
 | Crossing | vg_mid_v | i7_ua | imbalance_na | units_needed | unit_w_um | Result |
 |---|---|---|---|---|---|---|
-| ss_cold_high_vdd | 1.142 | 29.244 | 0.85191 | 3.9946 | 8.2091 | recorded |
-| ff_hot_low_vdd | 0.90905 | 55.748 | 30.335 | 3.9928 | 8.1928 | recorded |
-| tt_passives_high | 1.0367 | 34.363 | 30.159 | 3.9913 | 8.183 | recorded |
-| tt_passives_low | 1.0379 | 47.496 | -50.581 | 3.999 | 8.2426 | recorded |
+| ss_cold_high_vdd | 1.142 | 29.244 | 0.85262 | 3.9946 | 8.209 | recorded |
+| ff_hot_low_vdd | 0.90905 | 55.748 | 30.337 | 3.9928 | 8.1928 | recorded |
+| tt_passives_high | 1.0367 | 34.363 | 30.16 | 3.9913 | 8.1829 | recorded |
+| tt_passives_low | 1.0379 | 47.496 | -50.58 | 3.999 | 8.2426 | recorded |
 | ss_cold_passives_low | 1.1592 | 38.888 | -202.49 | 4.0154 | 8.3628 | recorded |
-| ff_hot_passives_high | 0.88707 | 41.53 | 45.364 | 3.9907 | 8.1746 | recorded |
+| ff_hot_passives_high | 0.88707 | 41.529 | 45.367 | 3.9907 | 8.1746 | recorded |
 
 ## ldo_pass_dc
 
@@ -144,13 +146,20 @@ All 52 results pass or are recorded.
 
 | Crossing | pm_deg at 0.1 / 10 mA | ugf_hz at 0.1 / 10 mA | vout_op_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 104.58 / 109.79 | 2.3886e+06 / 1.9969e+06 | 1.0001 / 0.9999 | pass |
-| ff_hot_low_vdd | 90.351 / 104.26 | 2.9365e+06 / 2.5962e+06 | 1.0004 / 0.9995 | pass |
+| ss_cold_high_vdd | 104.57 / 109.61 | 2.3885e+06 / 1.9799e+06 | 1.0001 / 0.99989 | pass |
+| ff_hot_low_vdd | 90.323 / 103.98 | 2.9359e+06 / 2.5547e+06 | 1.0004 / 0.99948 | pass |
 
 ## startup
 
 | Crossing | settle_us at 0.1 / 10 mA | ibias_ua at 0.1 / 10 mA | vpeak_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 9.0985 / 9.3707 | 3.7214 / 3.7188 | 1.0066 / 1.0059 | pass |
-| ff_hot_low_vdd | 8.0519 / 8.3065 | 7.0544 / 7.0507 | 1.013 / 1.0095 | pass |
+| ss_cold_high_vdd | 9.1373 / 9.4176 | 3.7214 / 3.7188 | 1.0066 / 1.006 | pass |
+| ff_hot_low_vdd | 8.0753 / 8.3438 | 7.0544 / 7.0507 | 1.013 / 1.0101 | pass |
+
+## enable
+
+| Crossing | settle_us at 0.1 / 10 mA | ioff_ua at 0.1 / 10 mA | vout_off_mv at 0.1 / 10 mA | toff_us at 0.1 / 10 mA | Result |
+|---|---|---|---|---|---|
+| ss_cold_high_vdd | 3.7473 / 4.0925 | 0.00027566 / 0.00027641 | 3.6913 / 3.6913 | 0.38506 / 0.25862 | pass |
+| ff_hot_low_vdd | 1.2574 / 1.5517 | 0.31986 / 0.31986 | 3.6416 / 3.6416 | 0.44853 / 0.2248 | pass |
 

@@ -4,7 +4,7 @@
 
 rev-rail is a capacitor-less low-dropout regulator that delivers 1.0 V to the clock-recovery PLL of an optical-link transceiver. It is designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. It is designed to hold its output within ±15 mV of 1.0 V untrimmed, over process, supply, temperature and mismatch.
 
-A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is the supply. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input through a five-bit trim selector (ldo_trim), which taps a short section of the divider around the 0.6 point. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
+A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is fed from the supply through a power-down switch. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input through a five-bit trim selector (ldo_trim), which taps a short section of the divider around the 0.6 point. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
 
 ```
  vin ───┬───────────────┬─────────────────────────────────┐
@@ -22,11 +22,12 @@ A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS sou
 
 | Pin | Direction | Range |
 |---|---|---|
-| vin | supply | 1.7 to 1.95 V, also the drain of the pass device |
+| vin | supply | 1.7 to 1.95 V, also the supply of the pass device |
 | vss | ground | 0 V, substrate |
 | vref | input | 0.6 V |
 | vout | output | 1.0 V, 0.1 to 10 mA, 50 pF |
 | sns | input | Kelvin sense of vout for the divider |
+| en | input | enable, CMOS levels from vss to vin. High regulates and low powers down. Open, it reads low |
 | trim4..trim0 | input | trim code, CMOS levels from vss to vin, static. Open, each pin reads as its bit of code 16 |
 
 ## Operating conditions
@@ -41,7 +42,7 @@ The regulator is specified at the three corners below, at loads of 0.1 and 10 mA
 
 ## Electrical characteristics
 
-Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, or for the trim the project's own row in `signoff/ldo.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea, ldo_div and ldo_trim are simulated from their extracted layouts and the other three blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
+Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, or for the trim and power-down the project's own row in `signoff/ldo.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea, ldo_div and ldo_trim are simulated from their extracted layouts and the other four blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
 
 ### DC
 
@@ -51,18 +52,19 @@ The output error is taken over 30 fixed-seed mismatch samples at each corner. It
 |---|---|---|---|---|---|---|---|---|
 | Output voltage | 0.1 mA | 1.0002 | 1.0002 | 1.0004 | V | 0.985 to 1.015 | dc | extracted |
 | Output voltage | 10 mA | 0.9996 | 0.9998 | 0.9999 | V | 0.985 to 1.015 | dc | extracted |
-| Output error, mean | 0.1 mA, 30 samples | 0.15 | 0.18 | 0.39 | mV |  | dc | extracted |
-| Output error, 3 sigma | 0.1 mA, 30 samples | 5.56 | 5.57 | 5.60 | mV |  | dc | extracted |
-| Output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 5.76 | 5.76 | 5.94 | mV | at most 15, at most 8 (stretch) | dc | extracted |
-| Output error, mean | 10 mA, 30 samples | -0.41 | -0.26 | -0.13 | mV |  | dc | extracted |
-| Output error, 3 sigma | 10 mA, 30 samples | 5.55 | 5.57 | 5.60 | mV |  | dc | extracted |
-| Output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 5.73 | 5.83 | 5.97 | mV | at most 15, at most 8 (stretch) | dc | extracted |
+| Output error, mean | 0.1 mA, 30 samples | 0.58 | 0.58 | 0.73 | mV |  | dc | extracted |
+| Output error, 3 sigma | 0.1 mA, 30 samples | 5.48 | 5.49 | 5.49 | mV |  | dc | extracted |
+| Output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 6.07 | 6.07 | 6.21 | mV | at most 15, at most 8 (stretch) | dc | extracted |
+| Output error, mean | 10 mA, 30 samples | -0.09 | 0.12 | 0.31 | mV |  | dc | extracted |
+| Output error, 3 sigma | 10 mA, 30 samples | 5.48 | 5.49 | 5.49 | mV |  | dc | extracted |
+| Output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 5.58 | 5.61 | 5.79 | mV | at most 15, at most 8 (stretch) | dc | extracted |
 | Systematic input offset | 0.1 mA | 0.097 | 0.126 | 0.242 | mV | -1 to 1 | dc | extracted |
-| Systematic input offset | 10 mA | -0.235 | -0.141 | -0.071 | mV | -1 to 1 | dc | extracted |
-| Quiescent current | 0.1 mA | 71.9 | 94.7 | 129.1 | uA | at most 120 at tt | dc | extracted |
-| Load regulation | 0.1 to 10 mA | -0.797 | -0.442 | -0.277 | mV |  | dc | extracted |
+| Systematic input offset | 10 mA | -0.244 | -0.148 | -0.077 | mV | -1 to 1 | dc | extracted |
+| Quiescent current | 0.1 mA | 73.8 | 96.6 | 131.2 | uA | at most 120 at tt | dc | extracted |
+| Load regulation | 0.1 to 10 mA | -0.812 | -0.454 | -0.288 | mV |  | dc | extracted |
 | Line regulation | vin 1.7 to 1.95 V, 0.1 mA | -0.20 | -0.12 | 0.00 | mV/V |  | line | extracted |
-| Line regulation | vin 1.7 to 1.95 V, 10 mA | -0.02 | 0.18 | 0.47 | mV/V |  | line | extracted |
+| Line regulation | vin 1.7 to 1.95 V, 10 mA | 0.00 | 0.20 | 0.51 | mV/V |  | line | extracted |
+| Drop across the supply switch | 10 mA | 0.059 | 0.067 | 0.079 | V |  | dc | extracted |
 
 ### Loop
 
@@ -72,10 +74,10 @@ The loop is broken between vout and sns and measured by Tian's method. The gain 
 |---|---|---|---|---|---|---|---|---|
 | Phase margin | 0.1 mA | 90.5 | 98.0 | 103.6 | deg | at least 45 | loop | extracted |
 | Unity-gain frequency | 0.1 mA | 2.21 | 2.56 | 3.07 | MHz |  | loop | extracted |
-| Gain margin | 0.1 mA | 10.6 | 12.5 | 14.4 | dB |  | loop | extracted |
-| Phase margin | 10 mA | 105.0 | 106.7 | 108.4 | deg | at least 45 | loop | extracted |
-| Unity-gain frequency | 10 mA | 1.86 | 2.19 | 2.72 | MHz |  | loop | extracted |
-| Gain margin | 10 mA | 13.2 | 13.6 | 13.8 | dB |  | loop | extracted |
+| Gain margin | 0.1 mA | 10.6 | 12.4 | 14.4 | dB |  | loop | extracted |
+| Phase margin | 10 mA | 104.9 | 106.5 | 108.1 | deg | at least 45 | loop | extracted |
+| Unity-gain frequency | 10 mA | 1.83 | 2.17 | 2.70 | MHz |  | loop | extracted |
+| Gain margin | 10 mA | 13.1 | 13.6 | 13.7 | dB |  | loop | extracted |
 
 ### Supply rejection
 
@@ -83,9 +85,9 @@ PSRR is the ratio of v(vin) to v(vout) in an AC run on the supply. The gates of 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| PSRR | 10 mA, 10 kHz | 68.3 | 74.9 | 79.2 | dB |  | psrr | extracted |
-| PSRR | 10 mA, 100 kHz | 63.0 | 74.5 | 74.5 | dB | at least 22 | psrr | extracted |
-| PSRR | 10 mA, 1 MHz | 40.8 | 43.4 | 43.5 | dB |  | psrr | extracted |
+| PSRR | 10 mA, 10 kHz | 67.9 | 73.8 | 78.4 | dB |  | psrr | extracted |
+| PSRR | 10 mA, 100 kHz | 58.4 | 72.5 | 72.5 | dB | at least 22 | psrr | extracted |
+| PSRR | 10 mA, 1 MHz | 37.5 | 41.9 | 44.5 | dB |  | psrr | extracted |
 
 ### Noise
 
@@ -94,9 +96,9 @@ Noise is a `.noise` estimate at vout with the reference path noiseless.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
 | Output noise density | 0.1 mA, 100 kHz | 38.0 | 41.0 | 42.9 | nV/rtHz |  | noise | extracted |
-| Output noise | 0.1 mA, 10 kHz to 10 MHz | 73.4 | 82.9 | 93.5 | uVrms | at most 100 (stretch) | noise | extracted |
+| Output noise | 0.1 mA, 10 kHz to 10 MHz | 73.4 | 82.9 | 93.6 | uVrms | at most 100 (stretch) | noise | extracted |
 | Output noise density | 10 mA, 100 kHz | 38.0 | 41.0 | 42.9 | nV/rtHz |  | noise | extracted |
-| Output noise | 10 mA, 10 kHz to 10 MHz | 64.4 | 72.6 | 81.5 | uVrms | at most 100 (stretch) | noise | extracted |
+| Output noise | 10 mA, 10 kHz to 10 MHz | 64.1 | 72.3 | 81.3 | uVrms | at most 100 (stretch) | noise | extracted |
 
 ### Trim
 
@@ -106,12 +108,12 @@ A part is trimmed at 27 C, 1.8 V and 0.1 mA. The trim bench searches the code bi
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed output error, mean | 0.1 mA, 30 samples | 0.01 | 0.07 | 0.15 | mV |  | trim | extracted |
-| Trimmed output error, 3 sigma | 0.1 mA, 30 samples | 1.00 | 1.10 | 1.10 | mV |  | trim | extracted |
-| Trimmed output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 1.01 | 1.17 | 1.22 | mV | at most 3 | trim | extracted |
-| Trimmed output error, mean | 10 mA, 30 samples | -0.79 | -0.38 | -0.13 | mV |  | trim | extracted |
-| Trimmed output error, 3 sigma | 10 mA, 30 samples | 0.99 | 1.10 | 1.10 | mV |  | trim | extracted |
-| Trimmed output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 1.21 | 1.48 | 1.79 | mV | at most 3 | trim | extracted |
+| Trimmed output error, mean | 0.1 mA, 30 samples | 0.04 | 0.08 | 0.10 | mV |  | trim | extracted |
+| Trimmed output error, 3 sigma | 0.1 mA, 30 samples | 0.85 | 0.98 | 1.05 | mV |  | trim | extracted |
+| Trimmed output error, \|mean\| + 3 sigma | 0.1 mA, 30 samples | 0.89 | 1.06 | 1.15 | mV | at most 3 | trim | extracted |
+| Trimmed output error, mean | 10 mA, 30 samples | -0.77 | -0.38 | -0.19 | mV |  | trim | extracted |
+| Trimmed output error, 3 sigma | 10 mA, 30 samples | 0.85 | 0.98 | 1.06 | mV |  | trim | extracted |
+| Trimmed output error, \|mean\| + 3 sigma | 10 mA, 30 samples | 1.25 | 1.36 | 1.62 | mV | at most 3 | trim | extracted |
 | Smallest step | 0.1 mA | 1.095 | 1.101 | 1.106 | mV | at least 1 | trim | extracted |
 | Largest step | 0.1 mA | 1.170 | 1.180 | 1.190 | mV | at most 1.5 | trim | extracted |
 | Output below 1.0 V at code 0 | 0.1 mA | 17.39 | 17.70 | 17.82 | mV | at least 15 | trim | extracted |
@@ -128,10 +130,10 @@ The load current steps from 0.1 to 10 mA at 20 us and back at 40 us, with 1 us e
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Undershoot | 0.1 to 10 mA in 1 us | 28.2 | 33.2 | 38.6 | mV | at most 100 | step | extracted |
-| Overshoot | 10 to 0.1 mA in 1 us | 44.3 | 49.3 | 52.9 | mV | at most 100 | step | extracted |
-| Start-up time, within 2 % from t = 0 | 0.1 mA, 10 us supply ramp | 7.25 | 8.60 | 9.96 | us | at most 20 | startup | extracted |
-| Start-up time, within 2 % from t = 0 | 10 mA, 10 us supply ramp | 7.50 | 8.85 | 10.24 | us | at most 20 | startup | extracted |
+| Undershoot | 0.1 to 10 mA in 1 us | 28.4 | 33.4 | 38.8 | mV | at most 100 | step | extracted |
+| Overshoot | 10 to 0.1 mA in 1 us | 44.7 | 49.6 | 53.1 | mV | at most 100 | step | extracted |
+| Start-up time, within 2 % from t = 0 | 0.1 mA, 10 us supply ramp | 7.27 | 8.63 | 10.00 | us | at most 20 | startup | extracted |
+| Start-up time, within 2 % from t = 0 | 10 mA, 10 us supply ramp | 7.53 | 8.89 | 10.30 | us | at most 20 | startup | extracted |
 | Bias current after start-up | 0.1 mA | 3.59 | 5.04 | 7.23 | uA | at least 1 | startup | extracted |
 | Bias current after start-up | 10 mA | 3.58 | 5.03 | 7.23 | uA | at least 1 | startup | extracted |
 
@@ -144,6 +146,30 @@ ldo_ea, ldo_div and ldo_trim are drawn in Magic by `layout/ldo_ea.tcl`, `layout/
 | Drawn area of ldo_ea |  |  | 7125.7 |  | um2 |  | ldo_ea | layout |
 | Drawn area of ldo_div |  |  | 5247.2 |  | um2 |  | ldo_div | layout |
 | Drawn area of ldo_trim |  |  | 4213.2 |  | um2 |  | ldo_trim | layout |
+
+## Power-down
+
+The pin en is a static CMOS input with levels from vss to vin. With en high the regulator runs as described above, and with en low it is powered down, draws leakage alone and holds vout at vss. An open en reads low through a weak pull-down, which draws about 2 uA from a driver that holds en high, so an undriven part stays powered down.
+
+en drives two inverters in series in ldo_en. The first gives off, which is high while the part is powered down, and the second gives on. While off is high, the bias core is held at zero current, with vbn pulled to vss, vbp pulled to vin and the start-up branch held off. The gate of the pass device is pulled to vss, and a device of about 1.1 kOhm discharges vout. When en rises with the supply up, the start-up branch starts the bias core as it does on a supply ramp.
+
+The native pass device conducts with its gate at its source. One 100 um finger carries 1.85 mA at tt and 3.1 mA at ff_hot with 1.95 V on its drain, so the device cannot be turned off from its gate. Its drain is therefore fed from vin through a supply switch in ldo_en, eight 100/0.25 um pfet_01v8 fingers (800 um in all) whose gate is off. The length is set by the switch's leakage. One 100 um finger, off at ff_hot with 1.95 V across it, leaks 8.1 uA at L = 0.15 um, 39 nA at 0.18 um and 0.26 nA at 0.25 um. These device figures come from single-device ngspice runs of the PDK's models. The switch drops 0.079 V at ss_cold and 10 mA, against a budget of 0.1 V.
+
+In the enable testbench the supply ramps from 0 V to vdd in 10 us with en low. en is driven through 10 kOhm, rises at 40 us and falls at 80 us with 1 us edges, and the run stops at 120 us. The load is connected only while en is high, so vout carries 50 pF alone whenever en is low. The edges are taken where v(en) crosses half of v(vin). The start-up time runs from the rising crossing to the last moment at which vout lies outside 2 % of its final value, the mean vout over the 5 us before en falls. The shutdown current is the larger mean supply current of the 5 us before en rises and of the last 5 us of the run, taken as the larger of the two runs at each corner. The output with en low is the highest vout before en rises and in the last 5 us of the run. The discharge time runs from the falling crossing to the last moment at which vout is above 50 mV. The power-down rows are the project's own, in `signoff/ldo.toml`. The shutdown current is limited at tt alone, and it is 0.0002 uA at ss_cold and 0.5081 uA at ff_hot.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
+|---|---|---|---|---|---|---|---|---|
+| Start-up time from en, within 2 % | 0.1 mA, supply up | 1.42 | 2.55 | 4.49 | us | at most 20 | enable | extracted |
+| Start-up time from en, within 2 % | 10 mA, supply up | 1.77 | 2.93 | 4.93 | us | at most 20 | enable | extracted |
+| Shutdown current | en low, 50 pF alone on vout | 0.0002 | 0.0018 | 0.5081 | uA | at most 1 at tt | enable | extracted |
+| Output with en low | supply ramp, and power-down from 0.1 mA | 3.4 | 5.0 | 5.0 | mV | at most 50 | enable | extracted |
+| Output with en low | supply ramp, and power-down from 10 mA | 3.4 | 5.0 | 5.0 | mV | at most 50 | enable | extracted |
+| Discharge time to 50 mV | from 0.1 mA | 0.38 | 0.42 | 0.50 | us |  | enable | extracted |
+| Discharge time to 50 mV | from 10 mA | 0.19 | 0.25 | 0.35 | us |  | enable | extracted |
+
+![enable](datasheet/enable.png)
+
+Output voltage at 10 mA as en rises at 40 us and falls at 80 us with the supply up, and en below it. Runs tt/enable, ss_cold/enable, ff_hot/enable, with ldo_ea, ldo_div and ldo_trim extracted from their layouts and the other blocks from their schematics.
 
 ## Typical curves
 
@@ -189,16 +215,16 @@ The error amplifier is the two-stage Miller amplifier of the reference lecture (
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Pass-device gate voltage | 10 mA | 1.050 | 1.175 | 1.276 | V |  | dc | extracted |
-| Gate margin below 1.45 V | 10 mA | 0.174 | 0.275 | 0.400 | V |  | dc | extracted |
-| Source-drain voltage of M7 | 10 mA | 0.419 | 0.620 | 0.895 | V |  | dc | extracted |
+| Pass-device gate voltage | 10 mA | 1.056 | 1.182 | 1.284 | V |  | dc | extracted |
+| Gate margin below 1.45 V | 10 mA | 0.166 | 0.268 | 0.394 | V |  | dc | extracted |
+| Source-drain voltage of M7 | 10 mA | 0.411 | 0.613 | 0.889 | V |  | dc | extracted |
 | Source-drain voltage of M5 (tail) | 0.1 mA | 0.302 | 0.605 | 0.989 | V |  | dc | extracted |
 | Source-drain voltage of M5 (tail) | 10 mA | 0.297 | 0.601 | 0.984 | V |  | dc | extracted |
 | Source-drain voltage of M1 | 0.1 mA | 0.215 | 0.449 | 0.639 | V |  | dc | extracted |
 
 ### Width of M6
 
-The published zero-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp"), (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, asks for four M6 units equal to M4, because M7 has 32 PMOS units over the 16 of M5. The rule assumes square-law devices with infinite output resistance, while in rev-rail M6 and M7 drain at vg and M4 drains at one gate-source voltage. On the 1.2 um channel of the mirror group, M6 at the higher drain voltage carries more current than the rule expects, so each M6 finger is 8.21 um wide, 0.5 % under the rule's 8.25 um, with every length and source resistor unchanged. The width was found by bisection in the ldo_ea_m6 block testbench at tt, at the vg of 1.0372 V that lies midway between the two loads. The systematic offset is 0.126 mV at 0.1 mA and -0.141 mV at 10 mA at tt. The spread between the loads is the change of vg divided by the amplifier's DC gain, so no width can remove it.
+The published zero-offset rule (Differential Amplifiers, section "2 Stage CMOS Opamp"), (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, asks for four M6 units equal to M4, because M7 has 32 PMOS units over the 16 of M5. The rule assumes square-law devices with infinite output resistance, while in rev-rail M6 and M7 drain at vg and M4 drains at one gate-source voltage. On the 1.2 um channel of the mirror group, M6 at the higher drain voltage carries more current than the rule expects, so each M6 finger is 8.21 um wide, 0.5 % under the rule's 8.25 um, with every length and source resistor unchanged. The width was found by bisection in the ldo_ea_m6 block testbench at tt, at the vg of 1.0372 V that lies midway between the two loads. The systematic offset is 0.126 mV at 0.1 mA and -0.148 mV at 10 mA at tt. The spread between the loads is the change of vg divided by the amplifier's DC gain, so no width can remove it.
 
 ### Mirror load
 
@@ -216,11 +242,11 @@ The input pair is four 90/0.17 um pfet_01v8 fingers a side, with the n-well tied
 
 ### Pass device
 
-ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The length lies in the middle of the kit's 0.5 to 0.6 um model bin, because the native threshold jumps by 0.10 to 0.13 V across the 0.6 um edge. The fingers are separate instances because ngspice picks the bin from the total width, and no bin holds a single device of that size. The width was set by simulation at ss_cold, the corner with the least gate headroom. There, at 10 mA, the gate sits at 1.276 V, which is 0.174 V below the 1.45 V ceiling of the ldo_pass_dc block testbench, and M7 keeps 0.419 V between vin and vg.
+The follower in ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The length lies in the middle of the kit's 0.5 to 0.6 um model bin, because the native threshold jumps by 0.10 to 0.13 V across the 0.6 um edge. The fingers are separate instances because ngspice picks the bin from the total width, and no bin holds a single device of that size. The width was set by simulation at ss_cold, the corner with the least gate headroom. There, at 10 mA, the gate sits at 1.284 V, which is 0.166 V below the 1.45 V ceiling of the ldo_pass_dc block testbench, and M7 keeps 0.411 V between vin and vg.
 
 ### Start-up
 
-The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls the diode node to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The bias filter holds vbp at vin while the supply ramps and charges through its resistor, which adds about 1 us of start-up time at ss_cold. The start-up time is at most 9.96 us at 0.1 mA and 10.24 us at 10 mA over the corners, against a limit of 20 us.
+The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls the diode node to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The bias filter holds vbp at vin while the supply ramps and charges through its resistor, which adds about 1 us of start-up time at ss_cold. The start-up time is at most 10.00 us at 0.1 mA and 10.30 us at 10 mA over the corners, against a limit of 20 us.
 
 ## Behavioural model
 
@@ -241,16 +267,16 @@ The EKV law matters because the follower runs in weak inversion at 0.1 mA, where
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Undershoot error, model against transistors | 0.1 to 10 mA in 1 us | -4.98 | -2.77 | -2.34 | % | -20 to 20 | model | extracted |
+| Undershoot error, model against transistors | 0.1 to 10 mA in 1 us | -5.30 | -3.37 | -3.17 | % | -20 to 20 | model | extracted |
 | Undershoot, Verilog-A model | 0.1 to 10 mA in 1 us | 27.52 | 32.30 | 36.72 | mV |  | model | model, fitted to the extracted blocks |
 | Overshoot, Verilog-A model | 10 to 0.1 mA in 1 us | 43.28 | 48.30 | 52.08 | mV |  | model | model, fitted to the extracted blocks |
 | PSRR, Verilog-A model | 10 mA, 100 kHz | 56.13 | 61.57 | 72.15 | dB |  | model | model, fitted to the extracted blocks |
-| Undershoot, transistors | 0.1 to 10 mA in 1 us | 28.18 | 33.21 | 38.64 | mV |  | model | extracted |
-| Overshoot, transistors | 10 to 0.1 mA in 1 us | 44.31 | 49.28 | 52.87 | mV |  | model | extracted |
-| PSRR, transistors | 10 mA, 100 kHz | 63.03 | 74.55 | 74.55 | dB |  | model | extracted |
+| Undershoot, transistors | 0.1 to 10 mA in 1 us | 28.42 | 33.42 | 38.77 | mV |  | model | extracted |
+| Overshoot, transistors | 10 to 0.1 mA in 1 us | 44.71 | 49.57 | 53.07 | mV |  | model | extracted |
+| PSRR, transistors | 10 mA, 100 kHz | 58.42 | 72.47 | 72.47 | dB |  | model | extracted |
 | Worst gate-voltage miss of the fitted pass-device law | 0.1 to 10 mA | 1.88 | 1.91 | 2.23 | mV |  | model | extracted |
 
-The model's undershoot is -4.98 % to -2.34 % from the transistors' over the corners. The supply paths of the amplifier are fitted at 100 kHz and the trim's coupling into fb at 1 MHz, so the model's rejection away from those frequencies is approximate. Its rejection at 100 kHz is the small difference of two nearly equal paths, so it lies 56.13 dB to 72.15 dB where the transistors give 63.03 dB to 74.55 dB.
+The model's undershoot is -5.30 % to -3.17 % from the transistors' over the corners. The supply paths of the amplifier are fitted at 100 kHz and the trim's coupling into fb at 1 MHz, so the model's rejection away from those frequencies is approximate. Its rejection at 100 kHz is the small difference of two nearly equal paths, so it lies 56.13 dB to 72.15 dB where the transistors give 58.42 dB to 72.47 dB.
 
 ### Load bursts
 
@@ -292,6 +318,7 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 | tt/psrr | `signoff sim signoff/ldo.toml psrr --corner tt --out build/datasheet/tt/psrr -j 1` | extracted |
 | tt/startup | `signoff sim signoff/ldo.toml startup --corner tt --out build/datasheet/tt/startup -j 1` | extracted |
 | tt/noise | `signoff sim signoff/ldo.toml noise --corner tt --out build/datasheet/tt/noise -j 1` | extracted |
+| tt/enable | `signoff sim signoff/ldo.toml enable --corner tt --out build/datasheet/tt/enable -j 1` | extracted |
 | tt/model | `signoff sim signoff/ldo.toml model --corner tt --out build/datasheet/tt/model -j 1` | extracted |
 | tt/trim | `signoff sim signoff/ldo.toml trim --corner tt --out build/datasheet/tt/trim -j 1` | extracted |
 | ss_cold/line | `signoff sim signoff/ldo.toml dc --corner ss_cold --samples 0 --at vdd=1.7,1.95 --out build/datasheet/ss_cold/line -j 1` | extracted |
@@ -300,6 +327,7 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 | ss_cold/psrr | `signoff sim signoff/ldo.toml psrr --corner ss_cold --out build/datasheet/ss_cold/psrr -j 1` | extracted |
 | ss_cold/startup | `signoff sim signoff/ldo.toml startup --corner ss_cold --out build/datasheet/ss_cold/startup -j 1` | extracted |
 | ss_cold/noise | `signoff sim signoff/ldo.toml noise --corner ss_cold --out build/datasheet/ss_cold/noise -j 1` | extracted |
+| ss_cold/enable | `signoff sim signoff/ldo.toml enable --corner ss_cold --out build/datasheet/ss_cold/enable -j 1` | extracted |
 | ss_cold/model | `signoff sim signoff/ldo.toml model --corner ss_cold --out build/datasheet/ss_cold/model -j 1` | extracted |
 | ss_cold/trim | `signoff sim signoff/ldo.toml trim --corner ss_cold --out build/datasheet/ss_cold/trim -j 1` | extracted |
 | ff_hot/line | `signoff sim signoff/ldo.toml dc --corner ff_hot --samples 0 --at vdd=1.7,1.95 --out build/datasheet/ff_hot/line -j 1` | extracted |
@@ -308,6 +336,7 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 | ff_hot/psrr | `signoff sim signoff/ldo.toml psrr --corner ff_hot --out build/datasheet/ff_hot/psrr -j 1` | extracted |
 | ff_hot/startup | `signoff sim signoff/ldo.toml startup --corner ff_hot --out build/datasheet/ff_hot/startup -j 1` | extracted |
 | ff_hot/noise | `signoff sim signoff/ldo.toml noise --corner ff_hot --out build/datasheet/ff_hot/noise -j 1` | extracted |
+| ff_hot/enable | `signoff sim signoff/ldo.toml enable --corner ff_hot --out build/datasheet/ff_hot/enable -j 1` | extracted |
 | ff_hot/model | `signoff sim signoff/ldo.toml model --corner ff_hot --out build/datasheet/ff_hot/model -j 1` | extracted |
 | ff_hot/trim | `signoff sim signoff/ldo.toml trim --corner ff_hot --out build/datasheet/ff_hot/trim -j 1` | extracted |
 | ldo_ea | `signoff run signoff/ldo_ea.toml --only lvs --out build/datasheet/ldo_ea -j 1` | layout |
@@ -318,16 +347,16 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 
 `make datasheet` runs the three sign-off corners only. The crossings, which pair slow devices with the high supply, fast devices with the low supply, and each passive corner with the other device corners, are run by `make crossings` and reported in `doc/crossings.md`. Its summary at the time of this datasheet is as follows.
 
-All 52 results pass or are recorded.
+All 54 results pass or are recorded.
 
-| Crossing | ldo_bias_dc | ldo_bias_filter | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass |
-| ff_hot_low_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass |
-| tt_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
-| tt_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
-| ss_cold_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
-| ff_hot_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a |
+| Crossing | ldo_bias_dc | ldo_bias_filter | ldo_bias_startup | ldo_comp_loop | ldo_div_dc | ldo_ea_loop | ldo_ea_m6 | ldo_pass_dc | loop | startup | enable |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass | pass |
+| ff_hot_low_vdd | pass | pass | pass | pass | pass | pass | recorded | pass | pass | pass | pass |
+| tt_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |
+| tt_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |
+| ss_cold_passives_low | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |
+| ff_hot_passives_high | pass | pass | pass | pass | pass | pass | recorded | pass | n/a | n/a | n/a |
 
 ### Stretch rows
 
@@ -344,7 +373,10 @@ The following items stood in `signoff/pending` when this datasheet was made.
 
 | Item | Reason |
 |---|---|
-| `ldo_en` | the power-down block, the pin en and the enable bench with its rows (shutdown current, vout with en low, enable start-up) are not built yet |
-| `enable_fault` | the circuit fault of the power-down path, to be caught by an enable row, is not built yet |
+| `ldo_comp` | ldo_comp is not drawn yet, so signoff/ldo_comp.toml, its configuration on its extraction, does not exist |
+| `ldo_pass` | ldo_pass is not drawn yet, so signoff/ldo_pass.toml, its configuration on its extraction, does not exist |
+| `ldo_bias` | ldo_bias is not drawn yet, so signoff/ldo_bias.toml, its configuration on its extraction, does not exist |
+| `ldo_en` | ldo_en is not drawn yet, so signoff/ldo_en.toml, its configuration on its extraction, does not exist |
+| `ldo_macro` | the macro is not assembled yet, so signoff/ldo_macro.toml, its configuration on the flat extraction, does not exist |
 
 Wire resistance inside the drawn blocks is not simulated. `doc/design_notes.md` gives a hand estimate of each strap and the offset that it could cause, which no run checks.

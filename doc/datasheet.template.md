@@ -2,7 +2,7 @@
 
 rev-rail is a capacitor-less low-dropout regulator that delivers 1.0 V to the clock-recovery PLL of an optical-link transceiver. It is designed at transistor level on the open SKY130 PDK. It takes a 0.6 V reference and a 1.7 to 1.95 V supply and delivers 0.1 to 10 mA into the PLL, whose 50 pF of on-chip capacitance is the only output capacitor. It is designed to hold its output within ±15 mV of 1.0 V untrimmed, over process, supply, temperature and mismatch.
 
-A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is the supply. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input through a five-bit trim selector (ldo_trim), which taps a short section of the divider around the 0.6 point. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
+A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS source follower (ldo_pass) whose drain is fed from the supply through a power-down switch. A five-unit poly divider of ratio 0.6 (ldo_div) feeds the output back to the amplifier's inverting input through a five-bit trim selector (ldo_trim), which taps a short section of the divider around the 0.6 point. Rz and Cc in series (ldo_comp) compensate the loop, and a beta-multiplier (ldo_bias) biases every stage.
 
 ```
  vin ───┬───────────────┬─────────────────────────────────┐
@@ -20,11 +20,12 @@ A two-stage Miller error amplifier (ldo_ea) drives the gate of a native NMOS sou
 
 | Pin | Direction | Range |
 |---|---|---|
-| vin | supply | 1.7 to 1.95 V, also the drain of the pass device |
+| vin | supply | 1.7 to 1.95 V, also the supply of the pass device |
 | vss | ground | 0 V, substrate |
 | vref | input | 0.6 V |
 | vout | output | 1.0 V, 0.1 to 10 mA, 50 pF |
 | sns | input | Kelvin sense of vout for the divider |
+| en | input | enable, CMOS levels from vss to vin. High regulates and low powers down. Open, it reads low |
 | trim4..trim0 | input | trim code, CMOS levels from vss to vin, static. Open, each pin reads as its bit of code 16 |
 
 ## Operating conditions
@@ -35,7 +36,7 @@ The regulator is specified at the three corners below, at loads of 0.1 and 10 mA
 
 ## Electrical characteristics
 
-Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, or for the trim the project's own row in `signoff/ldo.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea, ldo_div and ldo_trim are simulated from their extracted layouts and the other three blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
+Every figure below comes from the runs that `make datasheet` makes at the three corners. Typ is the figure at tt. Min and Max are the least and the greatest over tt, ss_cold and ff_hot at the conditions given. The limit is the specification's bound from `signoff/ldo.limits.toml`, or for the trim and power-down the project's own row in `signoff/ldo.toml`, where one applies. The run names the folder of each corner's run under `build/datasheet/CORNER/`, and the commands are listed under "What was run and what was not". A view of extracted means that ldo_ea, ldo_div and ldo_trim are simulated from their extracted layouts and the other four blocks from their schematics. Extraction is capacitance only, so no wire resistance reaches these figures.
 
 ### DC
 
@@ -80,6 +81,20 @@ The load current steps from 0.1 to 10 mA at 20 us and back at 40 us, with 1 us e
 ldo_ea, ldo_div and ldo_trim are drawn in Magic by `layout/ldo_ea.tcl`, `layout/ldo_div.tcl` and `layout/ldo_trim.tcl`. Each area is the figure CELL.area_um2 of the LVS check in the run of that block.
 
 {{table:electrical:layout}}
+
+## Power-down
+
+The pin en is a static CMOS input with levels from vss to vin. With en high the regulator runs as described above, and with en low it is powered down, draws leakage alone and holds vout at vss. An open en reads low through a weak pull-down, which draws about 2 uA from a driver that holds en high, so an undriven part stays powered down.
+
+en drives two inverters in series in ldo_en. The first gives off, which is high while the part is powered down, and the second gives on. While off is high, the bias core is held at zero current, with vbn pulled to vss, vbp pulled to vin and the start-up branch held off. The gate of the pass device is pulled to vss, and a device of about 1.1 kOhm discharges vout. When en rises with the supply up, the start-up branch starts the bias core as it does on a supply ramp.
+
+The native pass device conducts with its gate at its source. One 100 um finger carries 1.85 mA at tt and 3.1 mA at ff_hot with 1.95 V on its drain, so the device cannot be turned off from its gate. Its drain is therefore fed from vin through a supply switch in ldo_en, eight 100/0.25 um pfet_01v8 fingers (800 um in all) whose gate is off. The length is set by the switch's leakage. One 100 um finger, off at ff_hot with 1.95 V across it, leaks 8.1 uA at L = 0.15 um, 39 nA at 0.18 um and 0.26 nA at 0.25 um. These device figures come from single-device ngspice runs of the PDK's models. The switch drops {{value:vsw_10m:ss_cold}} at ss_cold and 10 mA, against a budget of 0.1 V.
+
+In the enable testbench the supply ramps from 0 V to vdd in 10 us with en low. en is driven through 10 kOhm, rises at 40 us and falls at 80 us with 1 us edges, and the run stops at 120 us. The load is connected only while en is high, so vout carries 50 pF alone whenever en is low. The edges are taken where v(en) crosses half of v(vin). The start-up time runs from the rising crossing to the last moment at which vout lies outside 2 % of its final value, the mean vout over the 5 us before en falls. The shutdown current is the larger mean supply current of the 5 us before en rises and of the last 5 us of the run, taken as the larger of the two runs at each corner. The output with en low is the highest vout before en rises and in the last 5 us of the run. The discharge time runs from the falling crossing to the last moment at which vout is above 50 mV. The power-down rows are the project's own, in `signoff/ldo.toml`. The shutdown current is limited at tt alone, and it is {{value:ioff:ss_cold}} at ss_cold and {{value:ioff:ff_hot}} at ff_hot.
+
+{{table:electrical:powerdown}}
+
+{{figure:enable}}
 
 ## Typical curves
 
@@ -133,7 +148,7 @@ The input pair is four 90/0.17 um pfet_01v8 fingers a side, with the n-well tied
 
 ### Pass device
 
-ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The length lies in the middle of the kit's 0.5 to 0.6 um model bin, because the native threshold jumps by 0.10 to 0.13 V across the 0.6 um edge. The fingers are separate instances because ngspice picks the bin from the total width, and no bin holds a single device of that size. The width was set by simulation at ss_cold, the corner with the least gate headroom. There, at 10 mA, the gate sits at {{value:vg_10m:ss_cold}}, which is {{value:gate_margin_10m:ss_cold}} below the 1.45 V ceiling of the ldo_pass_dc block testbench, and M7 keeps {{value:vsd7_10m:ss_cold}} between vin and vg.
+The follower in ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 um in all. The length lies in the middle of the kit's 0.5 to 0.6 um model bin, because the native threshold jumps by 0.10 to 0.13 V across the 0.6 um edge. The fingers are separate instances because ngspice picks the bin from the total width, and no bin holds a single device of that size. The width was set by simulation at ss_cold, the corner with the least gate headroom. There, at 10 mA, the gate sits at {{value:vg_10m:ss_cold}}, which is {{value:gate_margin_10m:ss_cold}} below the 1.45 V ceiling of the ldo_pass_dc block testbench, and M7 keeps {{value:vsd7_10m:ss_cold}} between vin and vg.
 
 ### Start-up
 

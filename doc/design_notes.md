@@ -189,6 +189,30 @@ The 35 um capacitor is kept. Narrower switches would lower the capacitance but n
 - **Segment body under poly.1a in Magic.** The kit's generator draws the body of a res_high_po 0.16 um shorter than l, and Magic rebuilds it so from the GDS, so a 0.5 um segment has a 0.34 um body that Magic's width rule (0.35 um) flags. KLayout's deck passes it. The segments are 0.51 um, which moves code 16 by under 0.01 mV.
 - **Silent branch in the control language.** The search first compared the two candidate codes with `<` in a `let`. ngspice printed only a warning ("vector nearer is not available") and took neither branch, so the search kept the code below 1.0 V even where the code above was nearer (code 15 at tt, 0.93 mV low, where code 16 is 0.21 mV high). The comparison is now written with `lt`, and the trim bench refuses a log with that warning.
 
+## Power-down
+
+With en low the bias stops, vg is pulled to vss and vout is discharged. ldo_en buffers en with two inverters. The first gives off, high while powered down, and drives the gates of the supply switch, the vg pull-down and the output discharge device. The second gives on for the pull-up on vbp. In ldo_bias, off pulls vbn to vss and on pulls vbp to vin, and a series PMOS and a sense pull-down, both on off, hold the start-up branch off. When en rises with the supply up, the start-up branch sees vbn at vss and starts the core as it does on a supply ramp. A weak pull-down on en, two 0.42/15 um nfet_01v8 in series as on the trim pins, makes an open en read low, and adds about 1.9 uA to the quiescent current at tt (96.6 uA from 94.7 uA, `signoff sim signoff/ldo.toml dc --corner tt` with ldo_ea, ldo_div and ldo_trim extracted), because every testbench holds en at vin through 10 kOhm.
+
+The native follower conducts at zero gate-source voltage (1.85 mA a 100/0.55 um finger at tt, 0.53 mA at ss_cold and 3.06 mA at ff_hot, 1.95 V on the drain, single-device runs of the kit's models), so its drain path is broken by a pfet_01v8 switch from vin to the net drain of `ip/ldo.sp`, gate on off. The switch was sized from single-device runs at 10 mA with the gate at vss, and from the leakage of one 100 um finger with its gate at vin and 1.95 V across it at ff_hot.
+
+| L | Drop of 800 um at 10 mA, ss_cold | Off leakage of 100 um at ff_hot |
+|---|---|---|
+| 0.15 um | 43 mV (at 900 um) | 8.1 uA |
+| 0.18 um | 57 mV | 39 nA |
+| 0.25 um | 78 mV | 0.26 nA |
+| 0.35 um | 108 mV | 0.17 nA |
+
+At 0.18 um the leakage still falls by two orders of magnitude over 30 nm, so a short-channel corner would move it far. The switch is eight 100/0.25 um fingers. In the regulator it drops 79.1 mV at ss_cold and 10 mA against the 0.1 V budget, and M7 keeps 0.411 V between vin and vg where it had 0.42 V before (`signoff sim signoff/ldo.toml dc --corner ss_cold --samples 0`, with ldo_ea, ldo_div and ldo_trim extracted). The drop does not reach vg, because M7 and the amplifier run from vin directly, and the follower's drain still sits 0.6 V above vout.
+
+The supply rejection at 100 kHz and 10 mA moved from 74.5, 65.1 and 63.0 dB to 72.5, 58.4 and 65.4 dB at tt, ss_cold and ff_hot (`make datasheet`, with ldo_ea, ldo_div and ldo_trim extracted). At 100 kHz the rejection is the small difference of the amplifier's supply path and the trim's coupling into fb, so a change of either moves it in either direction. It stays far above the 22 dB limit, and the cause of each corner's shift was not traced further.
+
+### Failures met
+
+- **Switch inside ldo_pass.** The switch was first placed in ldo_pass. The model bench then refused its fit at ss_cold ("gate capacitance law misses a bias point by 11 %"), because the follower's AC drain current now flowed through the switch's 8 Ohm and moved the drain node. The gate-drain capacitance read from the supply's current rose from 0.27 pF at 50 uA to 1.06 pF at 15 mA, where the follower alone gives 0.25 to 0.35 pF. The switch moved into ldo_en, so ldo_pass holds the follower alone and the model still characterises it with its drain held. The model's undershoot then agreed within -3.2 % at ss_cold.
+- **Turn-on counted as output with en low.** The output with en low was first taken up to the moment en crosses half of vin. The input inverter switches below that level (en about 0.78 V against a 0.85 V crossing at ff_hot with 1.7 V), so the start of the regulator's own turn-on read as 0.41 to 0.61 V of output with en low and failed the 50 mV row at tt, at ff_hot and at both supply crossings. The window now ends where the en source starts to rise.
+- **Shutdown current read as a lost prefix.** At ss_cold the shutdown current is 0.2 nA, which signoff takes for a figure printed without its unit's prefix, and it left the row unmeasured there. The enable bench lists the three current figures in as_printed.
+- **Output discharge on the wrong phase.** With the discharge device's gate on en instead of off, no enable row moves at tt: the divider still discharges vout, the output with en low stays 5.2 mV and only the discharge time at 0.1 mA grows from 0.42 to 6.4 us (`signoff sim signoff/ldo.toml enable --corner tt` in a working copy). While regulating the device then draws about 0.43 mA from vout (a single-device run at tt), which the quiescent-current row would catch. The planted power-down fault is therefore the start-up branch left ungated, which draws 35 uA with en low and fails the shutdown-current row.
+
 ## Testbenches
 
 - **Plots and variables in the control language.** Every analysis, and every `reset` followed by `op`, makes a new plot, and `let` vectors of the old plot are no longer visible. Values carried across analyses are kept in `set` variables.
