@@ -54,7 +54,7 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - Without the compensation, the pass gate and the load, the loop oscillates or sits at vg = 0.6 V.
      - medium
      - The analog configuration of ldo_ea reuses the whole-regulator dc deck.
-     - ``signoff run signoff/ldo_ea.toml``, whose output_error row runs the whole-regulator dc deck on the extracted ldo_ea at every corner (worst +5.14 mV at ff_hot, 0.1 mA, before the trim) and ends in SIGNOFF PASS. With the trim, ``signoff run signoff/ldo_div.toml`` holds the drawn divider to the same row (6.74 mV at the worst, ff_hot and 0.1 mA).
+     - ``signoff run signoff/ldo_ea.toml``, whose output_error row runs the whole-regulator dc deck on the extracted ldo_ea at every corner (worst +5.14 mV at ff_hot, 0.1 mA, before the trim) and ends in SIGNOFF PASS. With the trim, ``signoff run signoff/ldo_div.toml`` holds the drawn divider to the same row (7.54 mV at the worst, ff_hot and 0.1 mA, since ldo_en moved the draws).
    * - R8
      - The noise stretch row had no budget
      - Divider and pair give about 48 nV/rtHz at vout, about 107 uVrms over twice a 2.5 MHz unity-gain frequency.
