@@ -58,7 +58,7 @@ The extracted blocks and the schematic give different output errors with the sam
 
 | Port | Direction | Range |
 |---|---|---|
-| vin | supply | 1.7 to 1.95 V, also the drain of the pass device |
+| vin | supply | 1.7 to 1.95 V, also the supply of the pass device, through the supply switch |
 | vss | ground | 0 V, substrate |
 | vref | input | 0.6 V, through 10 kOhm in every testbench |
 | vout | output | 1.0 V, 0.1 to 10 mA, 50 pF |
