@@ -21,7 +21,9 @@ typical: layout
 test:
 	$(PYTHON) -m pytest -q
 
-check: test layout model
+# the layouts and the model come first, because the tests read the macro's LEF from build/
+check: layout model
+	$(PYTHON) -m pytest -q
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -40,7 +42,15 @@ build/model/ldo.osdi: model/ldo.va
 # so each target checks that the GDS was written.
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ldo_bias ldo_ea ldo_comp ldo_pass ldo_div ldo_trim ldo_en
-layout: $(addprefix layout-,$(DRAWN))
+MACRO := ldo
+layout: $(addprefix layout-,$(DRAWN)) layout-$(MACRO)
+
+# the macro reads the blocks' GDS, and writes its LEF beside its own
+layout-$(MACRO): $(addprefix layout-,$(DRAWN))
+	@mkdir -p build/layout
+	@rm -f build/layout/$(MACRO).gds build/layout/$(MACRO).lef
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(MACRO).tcl < /dev/null > $(MACRO).log 2>&1; \
+	  test -s $(MACRO).gds && test -s $(MACRO).lef || { tail -n 20 $(MACRO).log; echo "layout: layout/$(MACRO).tcl wrote no GDS or LEF" >&2; exit 1; }
 
 layout-%:
 	@test -f "$(MAGICRC)" || { echo "layout: no sky130A.magicrc under PDK_ROOT" >&2; exit 1; }
@@ -53,7 +63,7 @@ layout-%:
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: layout
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) $(MACRO); do \
 	  $(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
@@ -110,7 +120,7 @@ build/crossings/ldo/%.log:
 DATASHEET_VENV := build/datasheet-venv
 DATASHEET_PACKAGES := numpy scipy matplotlib
 
-DRAWN_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+DRAWN_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN) $(MACRO)))
 
 datasheet: $(DRAWN_GDS) $(DATASHEET_VENV)/installed
 	@start=$$(date +%s); \
@@ -119,6 +129,8 @@ datasheet: $(DRAWN_GDS) $(DATASHEET_VENV)/installed
 
 build/layout/%.gds: layout/%.tcl
 	@$(MAKE) --no-print-directory layout-$*
+
+build/layout/$(MACRO).gds: layout/$(MACRO).tcl $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 $(DATASHEET_VENV)/installed:
 	$(PYTHON) -m venv $(DATASHEET_VENV)

@@ -16,16 +16,4 @@ xdiv sns th tl vss ldo_div
 xtrim vin vss th tl trim4 trim3 trim2 trim1 trim0 fb on off ldo_trim
 xen vin vss en on off vg vout drain ldo_en
 
-* wire estimates between blocks
-cw_vbp vbp vss 30f
-cw_fb fb vss 20f
-cw_n1 n1 vss 15f
-cw_vg vg vss 40f
-cw_vref vref vss 20f
-cw_sns sns vss 30f
-cw_en en vss 20f
-cw_on on vss 20f
-cw_off off vss 60f
-cw_drain drain vss 100f
-
 .ends ldo

@@ -92,8 +92,7 @@ def main():
     folder = run_dir()
     header, netlist, corner, vdd, temp = environment()
     model_run.osdi_path()
-    wires = model_blocks.wire_capacitances(regulator_subcircuit())
-    params = model_blocks.characterise(os.path.join(folder, "blocks"), header, netlist, corner, vdd, temp, wires)
+    params = model_blocks.characterise(os.path.join(folder, "blocks"), header, netlist, corner, vdd, temp)
     model_run.save_parameters(params, os.path.join(folder, "model_parameters.json"), GENERATOR)
 
     model_under, model_over, model_psrr = model(os.path.join(folder, "model"), params)

@@ -12,16 +12,12 @@ import numpy as np
 from . import model_fit as fit
 from . import ngspice
 from .data import MeasurementError, read_table
-from .model_run import spice_number
 
 VOUT = 1.0
 VREF = 0.6
 LIGHT_LOAD = 1e-4
 FULL_LOAD = 1e-2
 SUPPLY_RESISTANCE = 0.5
-
-# wire estimates of ip/ldo.sp that load a node of the model (the one on vbp goes into the amplifier's runs)
-WIRED_NODES = {"fb": "c_fb", "n1": "c_n1", "vg": "c_vg"}
 
 PASS_SOURCES = (0.95, 1.0, 1.05)
 PASS_DRAIN_STEPS = (-0.15, 0.15)
@@ -174,21 +170,19 @@ def characterise_compensation(folder, header, netlist, n1, vg):
 
 # error amplifier
 
-def _amplifier(header, netlist, vdd, vbp_wire, title):
-    # vbp keeps its wire estimate from ip/ldo.sp, because its small capacitance to vss sets how
-    # far vbp lags vin, and so M7's supply path.
+def _amplifier(header, netlist, vdd, title):
     return (_head(title, header, netlist)
-            + f"vsupply vin 0 dc {vdd} ac 0\nxbias vin 0 vbp vin 0 ldo_bias\ncw_vbp vbp 0 {vbp_wire:.6g}\n"
+            + f"vsupply vin 0 dc {vdd} ac 0\nxbias vin 0 vbp vin 0 ldo_bias\n"
             + "vea vin vin_ea 0\nxea vin_ea 0 vbp inm inp n1 vg ldo_ea\n")
 
 
-def sink_deck(header, netlist, vdd, vbp_wire, vg):
-    return (_amplifier(header, netlist, vdd, vbp_wire, "ldo_ea second stage for the model")
+def sink_deck(header, netlist, vdd, vg):
+    return (_amplifier(header, netlist, vdd, "ldo_ea second stage for the model")
             + f"vinp inp 0 {VREF}\nvinm inm 0 {VREF}\nvn1 n1 0 0\nvvg vg 0 {vg:.6f}\n"
             + _control("dc vn1 0 1.2 1m\nwrdata sink.dat i(vvg) i(vea)"))
 
 
-def amplifier_deck(header, netlist, vdd, vbp_wire, vg, n1):
+def amplifier_deck(header, netlist, vdd, vg, n1):
     # The small-signal runs sit at zero differential input, within the offset (tens of
     # microvolts) of the balance, which moves the pair's current by nanoamperes.
     sweeps = f"""
@@ -208,7 +202,7 @@ alter vn1 dc = {n1:.6f}
     for drive in AC_DRIVES:
         small += [f"alter {drive} ac = 1", "ac dec 10 1k 100meg",
                   f"wrdata ac_{drive}.dat i(vn1) i(vvg) i(vinm)", f"alter {drive} ac = 0"]
-    return (_amplifier(header, netlist, vdd, vbp_wire, "ldo_ea characterisation for the model")
+    return (_amplifier(header, netlist, vdd, "ldo_ea characterisation for the model")
             + f"vdiff diff 0 dc 0\nvcm cm 0 dc {VREF}\n"
             + "binm inm_dc 0 v = v(cm) + v(diff)/2\nbinp inp_dc 0 v = v(cm) - v(diff)/2\n"
             + "vinm inm inm_dc dc 0 ac 0\nvinp inp inp_dc dc 0 ac 0\n"
@@ -226,10 +220,10 @@ def _admittances(folder, drive):
     return at
 
 
-def characterise_amplifier(folder, header, netlist, vdd, vbp_wire, vg):
+def characterise_amplifier(folder, header, netlist, vdd, vg):
     # The balance is where M6 takes exactly M7's current at vg, and where the pair then gives n1
     # no current. Each is found with its node held, because with n1 free the sweep barely converges.
-    ngspice.run(sink_deck(header, netlist, vdd, vbp_wire, vg), folder, "sink")
+    ngspice.run(sink_deck(header, netlist, vdd, vg), folder, "sink")
     sink = _table(folder, "sink.dat", ["v-sweep", "i(vvg)", "i(vea)"])
     n1 = fit.zero_crossing(sink["v-sweep"], sink["i(vvg)"], "second-stage sweep")
     params = {"n1_bias": n1, "vg_bias": vg, "m7_vsd": vdd - vg, "supply_bias": vdd}
@@ -241,7 +235,7 @@ def characterise_amplifier(folder, header, netlist, vdd, vbp_wire, vg):
     params["tail_current"] = float(sink["i(vea)"][0] - sink["i(vvg)"][0])
     params["gm_m6"] = -fit.slope_at(sink["v-sweep"], sink["i(vvg)"], n1, 0.01)
 
-    ngspice.run(amplifier_deck(header, netlist, vdd, vbp_wire, vg, n1), folder, "amplifier")
+    ngspice.run(amplifier_deck(header, netlist, vdd, vg, n1), folder, "amplifier")
     pair = _table(folder, "pair.dat", ["v-sweep", "i(vn1)", "v(xea.mir)"])
     params["input_offset"] = fit.zero_crossing(pair["v-sweep"], pair["i(vn1)"], "pair sweep")
     params["gm_pair"] = fit.fit_pair(pair["v-sweep"], pair["i(vn1)"], params["tail_current"], params["input_offset"])
@@ -285,19 +279,7 @@ def characterise_amplifier(folder, header, netlist, vdd, vbp_wire, vg):
 
 # the regulator
 
-def wire_capacitances(subcircuit):
-    """Wire estimates (cw_NET NET vss VALUE) of the subcircuit, by net."""
-    found = {}
-    for line in subcircuit.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("cw_"):
-            if len(fields) != 4 or fields[2] != "vss":
-                raise MeasurementError(f"unreadable wire estimate '{line}'")
-            found[fields[1]] = found.get(fields[1], 0.0) + spice_number(fields[3])
-    return found
-
-
-def characterise(folder, header, netlist, corner, vdd, temp, wires):
+def characterise(folder, header, netlist, corner, vdd, temp):
     """Every model parameter at one corner, from fresh runs of the blocks in FOLDER."""
     ut = fit.thermal_voltage(temp)
     params = {"corner": corner, "vdd": vdd, "temp": temp}
@@ -306,9 +288,6 @@ def characterise(folder, header, netlist, corner, vdd, temp, wires):
 
     # the amplifier is linearised midway between the gate voltages of the two loads
     vg = (params["vg_light"] + params["vg_full"]) / 2
-    params.update(characterise_amplifier(folder, header, netlist, vdd, wires.get("vbp", 0.0), vg))
+    params.update(characterise_amplifier(folder, header, netlist, vdd, vg))
     params.update(characterise_compensation(folder, header, netlist, params["n1_bias"], vg))
-
-    for net, name in WIRED_NODES.items():
-        params[name] += wires.get(net, 0.0)
     return params

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from revrail import decks, model_blocks, model_bench, model_run, ngspice
+from revrail import decks, model_bench, model_run, ngspice
 from revrail.data import MeasurementError
 from revrail.model_fit import gate_at_current, thermal_voltage
 from revrail.step import deviations
@@ -109,13 +109,6 @@ def test_transistor_deck_makes_bench_includes_absolute(tmp_path):
     assert "\n.include bias_witness.sp" not in text
     with pytest.raises(MeasurementError):
         decks.transistor_deck(deck, "/h", "/n", regulator, benches=str(tmp_path))
-
-
-def test_wire_estimates_of_the_regulator():
-    wires = model_blocks.wire_capacitances(decks.regulator_subcircuit())
-    assert wires["fb"] == pytest.approx(20e-15)
-    assert wires["n1"] == pytest.approx(15e-15)
-    assert wires["vg"] == pytest.approx(40e-15)
 
 
 def test_printed_values_must_be_single_and_numeric():
