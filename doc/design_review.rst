@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Findings D1 to D4 and T1 to T5 were made on the signed-off circuit and on the plan for the trim and power-down. D1 to D4 and T5 led to the mirror and filter on the specified devices, and T1 to T4 to the trim. T6 was found while the trim was built, and P1 to P3 while power-down was built. M1 to M5 were made on the plan for the remaining blocks and the macro, and M1, M2 and M5 are closed here, M3 and M4 belonging to the macro. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from the runs of ``make datasheet``, which run the testbenches of ``signoff/ldo.toml`` at the three corners with every block extracted from its layout, unless another run is named. Figures of findings closed before the last four blocks were drawn keep the runs of their time.
+Findings R1 to R9 were made on the plan before design work, from the specification and the plan alone. Findings C1 to C8 were made on the first transistor-level circuit, before ldo_ea was drawn. Findings D1 to D4 and T1 to T5 were made on the signed-off circuit and on the plan for the trim and power-down. D1 to D4 and T5 led to the mirror and filter on the specified devices, and T1 to T4 to the trim. T6 was found while the trim was built, and P1 to P3 while power-down was built. M1 to M5 were made on the plan for the remaining blocks and the macro, and all five are closed here. Each finding below is a fault shown with a failing case, its fix, and the test or run that covers it in this project. Figures are from the runs of ``make datasheet``, which run the testbenches of ``signoff/ldo.toml`` at the three corners with every block extracted from its layout, unless another run is named. Figures of findings closed before the last four blocks were drawn keep the runs of their time.
 
 .. list-table::
    :header-rows: 1
@@ -204,10 +204,22 @@ Findings R1 to R9 were made on the plan before design work, from the specificati
      - Every AC testbench, the start-up testbench and the trim bench read the current of a device inside ldo_bias, which extraction renumbers; a net inside ldo_bias is named differently with the leaf extracted and in the macro's flat extraction.
      - high
      - ``benches/bias_witness.sp`` reads vbp, a net of ``ip/ldo.sp``, through four 10/1 um pfet_01v8 units on copies of vin and vbp made by controlled sources, so that the replica loads neither net and draws nothing from the supply. dc, loop, psrr, noise, startup and the trim bench moved to it together, and bias_startup still gives the core's reference current after the ramp.
-     - every testbench with ldo_bias extracted (``signoff run signoff/ldo.toml`` and ``signoff/ldo_bias.toml``): bias_startup 3.59 to 7.12 uA over the corners, and the AC testbenches refuse a bias under 1 uA; trim bench witness ibias_witness_pct 0 in every sample. At tt after the ramp the witness reads 5.006 uA against 5.036 uA from the core's NMOS diode before the change. The macro's loop run belongs to the macro.
+     - every testbench with ldo_bias extracted (``signoff run signoff/ldo.toml`` and ``signoff/ldo_bias.toml``): bias_startup 3.59 to 7.12 uA over the corners, and the AC testbenches refuse a bias under 1 uA; trim bench witness ibias_witness_pct 0 in every sample. At tt after the ramp the witness reads 5.006 uA against 5.036 uA from the core's NMOS diode before the change. On the macro's flat extraction the loop testbench reads 5.006 uA at tt and 0.1 mA (``signoff sim signoff/ldo_macro.toml loop --corner tt``), and ``signoff run signoff/ldo_macro.toml`` meets phase_margin at every corner and load.
+   * - M3
+     - A test of the views would run before the LEF exists
+     - ``make check`` ran pytest before ``make layout``, and build/ is not in a clean clone, so a test reading build/layout/ldo.lef would fail in CI and pass in a working tree.
+     - medium
+     - ``make check`` builds the layouts, the macro and its LEF, and the model first, then runs pytest and the sign-off runs.
+     - the clean-clone CI run (``bash .ci/run`` in a fresh clone with an empty HOME), in which tests/test_views.py reads build/layout/ldo.lef and passes. The test fails, and does not skip, when the LEF, yosys or xschem is missing (checked in a copy without the LEF and on a PATH without the two tools).
+   * - M4
+     - A block whose vss is joined only through the substrate passes LVS
+     - Magic extracts every block's taps as one substrate node, so a divider left without its vss strap would still match, while in silicon its foot would lift by its current times the substrate's resistance.
+     - medium
+     - Each block in the macro sits inside its own substrate marker (isosub, 81/53), 2.5 um from the next, and a p-tap guard ring on vss surrounds the macro.
+     - LVS of ``signoff/ldo_macro.toml`` and its fault div_vss_strap_left_out, which leaves the divider's strap out of ``layout/ldo.tcl`` and is caught by lvs ("port vss lacks 1 res_high_po end"; faults check 2 of 2 passed in ``signoff run signoff/ldo_macro.toml``). The second fault, sns_strapped_to_vout, is caught by lvs as well.
    * - M5
      - New locked files fail every lock check until copied
      - Five locked files were added for the remaining blocks and the macro, and ``signoff run`` compares every file under the lock.
      - medium
-     - Every locked file is copied unchanged before any other work, and a configuration not built yet has a pending row under a key with no colon (ldo_macro now).
-     - lock check of every configuration (``signoff run`` of ldo, ldo_ea, ldo_div, ldo_trim, ldo_comp, ldo_pass, ldo_bias and ldo_en, each passing its lock check in the clean-clone CI run).
+     - Every locked file is copied unchanged before any other work, and a configuration not built yet has a pending row under a key with no colon (ldo_macro until the macro was drawn).
+     - lock check of every configuration (``signoff run`` of ldo, ldo_ea, ldo_div, ldo_trim, ldo_comp, ldo_pass, ldo_bias, ldo_en and ldo_macro, each passing its lock check in the working tree, where the locked files stand beside it).

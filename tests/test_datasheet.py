@@ -269,7 +269,18 @@ def test_every_run_has_its_own_folder_and_one_core():
         "signoff", "sim", "signoff/ldo.toml", "dc", "--corner", "ss_cold", "--samples", "0", "--at", "vdd=1.7,1.95",
         "--out", "build/datasheet/ss_cold/line", "-j", "1"]
     assert by_name["tt/enable"].command("build/datasheet", schematic=True)[-1] == "--schematic"
-    assert sorted(run.name for run in runs if run.bench == "lvs") == sorted(DRAWN)
+    assert sorted(run.name for run in runs if run.bench == "lvs") == sorted(DRAWN + ("ldo",))
+    assert by_name["ldo"].command("build/datasheet") == [
+        "signoff", "run", "signoff/ldo_macro.toml", "--only", "lvs", "--out", "build/datasheet/ldo", "-j", "1"]
+
+    # the macro's flat extraction is never swapped for the schematic
+    for corner in CORNERS:
+        for bench in ("loop", "step"):
+            run = by_name[f"macro/{corner}/{bench}"]
+            assert not run.block
+            wanted = ["signoff", "sim", "signoff/ldo_macro.toml", bench, "--corner", corner,
+                      "--out", f"build/datasheet/macro/{corner}/{bench}", "-j", "1"]
+            assert run.command("build/datasheet", schematic=True) == wanted
     assert by_name["ldo_bias"].command("build/datasheet") == [
         "signoff", "run", "signoff/ldo_bias.toml", "--only", "lvs", "--out", "build/datasheet/ldo_bias", "-j", "1"]
 
@@ -507,6 +518,9 @@ def test_template_asks_only_for_known_figures():
     for cell in DRAWN:
         assert f"`layout/{cell}.tcl`" in template and f"]({cell}_layout.png)" in template, cell
         assert os.path.isfile(os.path.join(ROOT, "doc", f"{cell}_layout.png")), cell
+    assert "{{table:macro}}" in template and "{{table:pins}}" in template
+    assert "`layout/ldo.tcl`" in template and "](ldo_layout.png)" in template
+    assert os.path.isfile(os.path.join(ROOT, "doc", "ldo_layout.png"))
 
 
 # each block's own row
@@ -688,3 +702,74 @@ def test_block_run_in_the_wrong_view_fails(tmp_path):
     (netlists / "ldo_ea.spice").write_text("")
     with pytest.raises(DatasheetError):
         block_rows(str(tmp_path), blocks())
+
+
+# the macro
+
+def macro_tree(root, step_logs=None):
+    step_logs = step_logs or {corner: f"datasheet_macro_step_{corner}.log" for corner in CORNERS}
+    for corner in CORNERS:
+        loop = root / "macro" / corner / "loop" / "spec"
+        loop.mkdir(parents=True)
+        shutil.copy(os.path.join(CASES, "datasheet_macro_loop.csv"), loop / "values.csv")
+        step = root / "macro" / corner / "step" / "spec" / "step" / corner
+        step.mkdir(parents=True)
+        shutil.copy(os.path.join(CASES, step_logs[corner]), step / "post.log")
+
+
+LEAVES = {
+    "tt": {"pm_100u": 99.1, "pm_10m": 107.0, "undershoot": 33.3, "overshoot": 50.2},
+    "ss_cold": {"pm_100u": 104.9, "pm_10m": 109.5, "undershoot": 28.3, "overshoot": 43.9},
+    "ff_hot": {"pm_100u": 91.7, "pm_10m": 106.0, "undershoot": 37.8, "overshoot": 54.4},
+}
+
+
+def test_macro_figures_sit_beside_the_leaves_by_corner(tmp_path):
+    macro_tree(tmp_path)
+    rows = datasheet.macro_rows(str(tmp_path), LEAVES)
+    by_key = {(row.key, row.view): row for row in rows}
+    assert by_key[("pm_100u", "macro")].values == {"tt": 98.6, "ss_cold": 104.2, "ff_hot": 91.5}
+    assert by_key[("pm_10m", "macro")].values == {"tt": 106.6, "ss_cold": 109.1, "ff_hot": 105.3}
+    assert by_key[("undershoot", "macro")].values == {"tt": 34.2, "ss_cold": 29.0, "ff_hot": 38.9}
+    assert by_key[("overshoot", "macro")].values == {"tt": 50.8, "ss_cold": 44.1, "ff_hot": 55.6}
+    assert by_key[("pm_100u", "blocks")].values == {corner: LEAVES[corner]["pm_100u"] for corner in CORNERS}
+    assert by_key[("undershoot", "macro")].runs == "macro/tt/step, macro/ss_cold/step, macro/ff_hot/step"
+    assert by_key[("pm_10m", "blocks")].runs == "tt/loop, ss_cold/loop, ff_hot/loop"
+
+    path = tmp_path / "macro.csv"
+    datasheet.write_macro(rows, str(path))
+    assert datasheet.read_macro(str(path)) == rows
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_macro(str(path))
+    path.write_text("\n".join(lines).replace("98.6", "x") + "\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_macro(str(path))
+    with pytest.raises(DatasheetError):
+        datasheet.read_macro(str(tmp_path / "absent.csv"))
+
+
+def test_macro_figures_refuse_a_short_step_log(tmp_path):
+    logs = {corner: f"datasheet_macro_step_{corner}.log" for corner in CORNERS}
+    logs["ss_cold"] = "datasheet_macro_step_short.log"
+    macro_tree(tmp_path, logs)
+    with pytest.raises(DatasheetError):
+        datasheet.macro_rows(str(tmp_path), LEAVES)
+    leaves = {corner: dict(figures) for corner, figures in LEAVES.items()}
+    del leaves["ff_hot"]["overshoot"]
+    with pytest.raises(DatasheetError):
+        datasheet.macro_rows(str(tmp_path / "absent"), leaves)
+
+
+def test_pins_are_placed_on_the_side_they_touch():
+    pins = {pin["pin"]: pin for pin in datasheet.read_pins(os.path.join(CASES, "macro_pins.lef"))}
+    assert pins["vin"]["side"] == "east and south" and pins["vin"]["metal"] == "met5"
+    assert pins["vout"]["side"] == "east" and pins["vout"]["direction"] == "output"
+    assert pins["trim0"]["side"] == "west" and pins["trim0"]["metal"] == "met2"
+    assert pins["sns"]["side"] == "north" and pins["sns"]["use"] == "analog"
+    assert (pins["vin"]["width"], pins["vin"]["height"]) == (100.0, 80.0)
+    for case in ("macro_pins_inner.lef", "macro_pins_two_shapes.lef", "macro_pins_no_size.lef",
+                 "macro_pins_bad_rect.lef", "absent.lef", "ldo_pins_garbled.lef"):
+        with pytest.raises(DatasheetError):
+            datasheet.read_pins(os.path.join(CASES, case))

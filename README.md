@@ -33,24 +33,26 @@ Every block is drawn in Magic and extracted. Every figure below comes from the r
 | Systematic input offset | 0.1 / 10 mA | extracted | 0.126 / -0.148 mV | 0.097 / -0.077 mV | 0.242 / -0.244 mV | ±1 mV |
 | Source-drain voltage of M1 | 0.1 / 10 mA | extracted | 0.449 / 0.449 V | 0.639 / 0.639 V | 0.215 / 0.215 V | 0.15 V (budget) |
 | Source-drain voltage of M5 | 0.1 / 10 mA | extracted | 0.605 / 0.601 V | 0.302 / 0.297 V | 0.989 / 0.984 V | 0.25 V (budget) |
-| Undershoot, 0.1 to 10 mA in 1 us | | extracted | 34.1 mV | 28.9 mV | 39.4 mV | 100 mV |
-| Overshoot, 10 to 0.1 mA in 1 us | | extracted | 50.7 mV | 45.7 mV | 54.4 mV | 100 mV |
-| Verilog-A model's undershoot against the transistors | | model against extracted | -4.16 % | -3.52 % | -5.30 % | ±20 % |
-| Phase margin | 0.1 / 10 mA | extracted | 98.9 / 106.9 deg | 104.2 / 108.5 deg | 91.7 / 105.5 deg | 45 deg |
-| PSRR at 100 kHz | 10 mA | extracted | 64.9 dB | 56.0 dB | 71.7 dB | 22 dB |
-| Start-up, within 2 % from t = 0 | 0.1 / 10 mA | extracted | 8.85 / 9.12 us | 10.31 / 10.63 us | 7.44 / 7.71 us | 20 us |
+| Undershoot, 0.1 to 10 mA in 1 us | | extracted | 34.0 mV | 28.8 mV | 39.1 mV | 100 mV |
+| Overshoot, 10 to 0.1 mA in 1 us | | extracted | 50.6 mV | 45.6 mV | 54.3 mV | 100 mV |
+| Verilog-A model's undershoot against the transistors | | model against extracted | -4.29 % | -3.42 % | -4.81 % | ±20 % |
+| Phase margin | 0.1 / 10 mA | extracted | 99.3 / 107.3 deg | 104.7 / 108.8 deg | 92.2 / 105.9 deg | 45 deg |
+| Phase margin, macro extracted flat | 0.1 / 10 mA | macro | 98.6 / 106.6 deg | 104.0 / 108.2 deg | 91.5 / 105.1 deg | 45 deg |
+| PSRR at 100 kHz | 10 mA | extracted | 66.2 dB | 56.6 dB | 69.7 dB | 22 dB |
+| Start-up, within 2 % from t = 0 | 0.1 / 10 mA | extracted | 8.86 / 9.13 us | 10.32 / 10.64 us | 7.45 / 7.72 us | 20 us |
 | Bias current after start-up | 0.1 / 10 mA | extracted | 5.01 / 5.00 uA | 3.59 / 3.59 uA | 7.12 / 7.12 uA | 1 uA |
 | Quiescent current | 0.1 mA | extracted | 96.6 uA | | | 120 uA |
 | Drop across the supply switch | 10 mA | extracted | 67.3 mV | 79.0 mV | 58.6 mV | 0.1 V (budget) |
-| Start-up from en, within 2 %, worst of codes 0, 15, 16, 31 | 0.1 / 10 mA | extracted | 2.58 / 2.96 us | 4.52 / 4.96 us | 1.49 / 1.83 us | 20 us |
+| Start-up from en, within 2 %, worst of codes 0, 15, 16, 31 | 0.1 / 10 mA | extracted | 2.56 / 2.94 us | 4.50 / 4.92 us | 1.48 / 1.82 us | 20 us |
 | Shutdown current, en low, worst of codes 0, 15, 16, 31 | 50 pF alone | extracted | 0.00042 uA | 0.00038 uA | 0.00295 uA | 1 uA at tt |
-| Output with en low | 50 pF alone | extracted | 3.64 mV | 3.93 mV | 3.15 mV | 50 mV |
-| Output noise, 10 kHz to 10 MHz | 0.1 / 10 mA | extracted | 82.8 / 72.0 uVrms | 73.5 / 64.0 uVrms | 93.0 / 80.7 uVrms | 100 uVrms (stretch) |
+| Output with en low | 50 pF alone | extracted | 3.64 mV | 3.93 mV | 3.11 mV | 50 mV |
+| Output noise, 10 kHz to 10 MHz | 0.1 / 10 mA | extracted | 82.2 / 71.7 uVrms | 73.0 / 63.7 uVrms | 92.5 / 80.4 uVrms | 100 uVrms (stretch) |
 | Drawn area of ldo_bias / ldo_ea / ldo_comp / ldo_pass / ldo_div / ldo_trim / ldo_en | | layout | 10298.4 / 7125.7 / 2864.5 / 2072.6 / 5247.2 / 4612.9 / 1298.5 um2 | | | |
+| Drawn area of the macro ldo, 226.89 x 188.88 um | | layout | 42855.0 um2, 1.28 times the sum of the blocks | | | |
 
 The drawn areas are the figures CELL.area_um2 of `signoff run signoff/CELL.toml` for each block. Each of these configurations ends in SIGNOFF PASS with DRC (KLayout and Magic), LVS and extraction clean, and holds its own row at the three corners with that block alone extracted: ldo_ea and ldo_div the output error, ldo_trim and ldo_comp the phase margin, ldo_pass the undershoot, and ldo_bias and ldo_en the start-up time. `doc/datasheet.md` gives each of those rows with the block extracted and from its schematic. Extraction is capacitance only, so the figures on the extracted blocks hold no wire resistance. `doc/design_notes.md` gives hand estimates of the straps' resistance, and of the current density in the 10 mA path of ldo_pass and ldo_en against the kit's electromigration limits.
 
-The extracted blocks and the schematic give different output errors with the same seeds, because the extracted netlists hold each finger as an instance of its own and the draws fall on other devices. Both are 30-sample estimates of the same spread. With every block extracted the worst |mean| + 3 sigma is 7.07 mV at ff_hot and 10 mA, and with every block from its schematic it is 6.02 mV (the block rows of ldo_ea and ldo_div in `doc/datasheet.md`). An earlier 300-sample run of the schematic at tt and 0.1 mA (`signoff sim signoff/ldo.toml dc --schematic --corner tt --samples 300 --at iload=1e-4`, before the last four blocks were drawn) gave a sigma of 1.95 mV and 6.09 mV for |mean| + 3 sigma. The stretch row of ±8 mV is judged on the extracted blocks, where it is met. The trimmed error is what remains after the trim bench has centred each sample at 27 C, 1.8 V and 0.1 mA and then moved it to the corner's own temperature and supply. The noise figure is a `.noise` estimate with the reference path noiseless. The model's row compares the undershoot of `model/ldo.va`, fitted at each corner to the blocks with the drawn blocks extracted, with the transistors' on the same load step. The full electrical tables, with minimum, typical and maximum over the corners, the model's agreement, long load bursts and the main curves, are in `doc/datasheet.md`. Results at the corner crossings are in `doc/crossings.md`. The power-down rows are the project's own, in `signoff/ldo.toml`. The output with en low is the highest vout through a supply ramp with en low and after power-down, and the shutdown current is held at tt and printed at the other corners. The enable testbench runs at trim codes 0, 15, 16 and 31, each pin driven from the testbench's supply, and each power-down row holds the worst of them.
+The extracted blocks and the schematic give different output errors with the same seeds, because the extracted netlists hold each finger as an instance of its own and the draws fall on other devices. Both are 30-sample estimates of the same spread. With every block extracted the worst |mean| + 3 sigma is 7.07 mV at ff_hot and 10 mA, and with every block from its schematic it is 6.02 mV (the block rows of ldo_ea and ldo_div in `doc/datasheet.md`). An earlier 300-sample run of the schematic at tt and 0.1 mA (`signoff sim signoff/ldo.toml dc --schematic --corner tt --samples 300 --at iload=1e-4`, before the last four blocks were drawn) gave a sigma of 1.95 mV and 6.09 mV for |mean| + 3 sigma. The stretch row of ±8 mV is judged on the extracted blocks, where it is met. The trimmed error is what remains after the trim bench has centred each sample at 27 C, 1.8 V and 0.1 mA and then moved it to the corner's own temperature and supply. The noise figure is a `.noise` estimate with the reference path noiseless. The runs of `signoff/ldo.toml` hold each block extracted alone with no wiring between the blocks. The row marked macro comes from the loop testbench on the macro extracted flat with its routing (`signoff sim signoff/ldo_macro.toml loop`, the runs macro/CORNER/loop of `make datasheet`), and the datasheet gives the load step there too. The model's row compares the undershoot of `model/ldo.va`, fitted at each corner to the blocks with the drawn blocks extracted, with the transistors' on the same load step. The full electrical tables, with minimum, typical and maximum over the corners, the model's agreement, long load bursts and the main curves, are in `doc/datasheet.md`. Results at the corner crossings are in `doc/crossings.md`. The power-down rows are the project's own, in `signoff/ldo.toml`. The output with en low is the highest vout through a supply ramp with en low and after power-down, and the shutdown current is held at tt and printed at the other corners. The enable testbench runs at trim codes 0, 15, 16 and 31, each pin driven from the testbench's supply, and each power-down row holds the worst of them.
 
 ## Ports
 
@@ -66,7 +68,7 @@ The extracted blocks and the schematic give different output errors with the sam
 
 ## Blocks
 
-Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes their files. The netlists are hand-written, except `ip/ldo_ea.sp` and `ip/ldo_trim.sp`, whose repeated units are typed out by `ip/ldo_ea.py` and `ip/ldo_trim.py` with the device cards of `ip/cards.py` (a test checks that each pair agrees). The devices are the kit's nfet_01v8, pfet_01v8, nfet_03v3_nvt, res_high_po and cap_mim_m3_1, with junction areas on every MOS and estimated wire capacitances (C elements named cw_NET) on every net between blocks. Every block is drawn, so its inner nets carry the capacitance of its extraction instead.
+Each block is one SPICE subcircuit in `ip/`. `ip/ldo.sp` wires them and includes their files. The netlists are hand-written, except `ip/ldo_ea.sp` and `ip/ldo_trim.sp`, whose repeated units are typed out by `ip/ldo_ea.py` and `ip/ldo_trim.py` with the device cards of `ip/cards.py` (a test checks that each pair agrees). The devices are the kit's nfet_01v8, pfet_01v8, nfet_03v3_nvt, res_high_po and cap_mim_m3_1, with junction areas on every MOS. `ip/ldo.sp` holds no wiring between the blocks, because an ideal capacitor would fail LVS of the macro. `signoff/ldo.toml` simulates the blocks extracted one by one with nothing between them, and `signoff/ldo_macro.toml` simulates the macro extracted flat, routing included.
 
 | Block | Ports | Contents |
 |---|---|---|
@@ -94,7 +96,19 @@ Each block has its schematic in `ip/` and its layout script in `layout/`. `make 
 | ldo_trim | `layout/ldo_trim.tcl` | `signoff/ldo_trim.toml` | phase_margin on the loop testbench |
 | ldo_en | `layout/ldo_en.tcl` | `signoff/ldo_en.toml` | startup on the start-up testbench |
 
-Each configuration adds DRC (KLayout and Magic), LVS and extraction to its row, and its planted layout fault. The Verilog-A model `model/ldo.va` is built by `make model` into `build/model/ldo.osdi`. The macro that places the seven blocks in one cell is not drawn yet, and stands in `signoff/pending`.
+Each configuration adds DRC (KLayout and Magic), LVS and extraction to its row, and its planted layout fault. The Verilog-A model `model/ldo.va` is built by `make model` into `build/model/ldo.osdi`.
+
+The seven blocks are placed and routed by hand in one cell, ldo, the hard macro that an integrator places beside the PLL. Its configuration `signoff/ldo_macro.toml` extracts it flat from its layout, checks its LEF, and holds it to the phase margin on the whole-regulator loop testbench. vin, vss and vout are wide pins on metal5, and vref, sns, en and trim4..trim0 are metal2 pins at the edge. `doc/design_notes.md` gives the floorplan, the routing and the 10 mA path.
+
+| View | File | Built by |
+|---|---|---|
+| schematic | `ip/ldo.sp`, which includes the seven blocks' files | hand-written |
+| layout | `build/layout/ldo.gds`, from `layout/ldo.tcl` | `make layout` (`make layout-ldo` after the blocks) |
+| LEF abstract, pins on their metal and the rest as obstruction | `build/layout/ldo.lef` | Magic, in `make layout-ldo` |
+| Verilog black box, for the digital flow | `ip/ldo.v` | hand-written |
+| xschem symbol, which netlists to the subcircuit ldo with its ports in order | `ip/ldo.sym` | hand-written |
+
+`tests/test_views.py` checks that the subcircuit, the module that yosys reads from `ip/ldo.v`, the instance line that xschem writes for `ip/ldo.sym` from `tests/cases/ldo_instance.sch`, and the pins of the LEF name the same ports, and fails when a view is missing. `python3 -m revrail.views` prints the four port lists.
 
 ## Tools
 
@@ -107,8 +121,9 @@ Each configuration adds DRC (KLayout and Magic), LVS and extraction to its row, 
 | OpenVAF | compiles the Verilog-A model `model/ldo.va` for ngspice |
 | matplotlib | the datasheet's plots, installed by `make datasheet` in a venv of its own under `build/` |
 | GNU make | the build and the test command |
-| Magic (with the kit's `sky130A.magicrc`) | builds the layout of every block from `layout/BLOCK.tcl`, which share the helpers of `layout/draw.tcl` |
-| KLayout Python module (`$PYTHON_EXE`) | draws `doc/BLOCK_layout.png` |
+| Magic (with the kit's `sky130A.magicrc`) | builds the layout of every block from `layout/BLOCK.tcl`, which share the helpers of `layout/draw.tcl`, then the macro from `layout/ldo.tcl` and its LEF |
+| KLayout Python module (`$PYTHON_EXE`) | draws `doc/BLOCK_layout.png` and `doc/ldo_layout.png` |
+| yosys and xschem | read the black box and netlist the symbol in `tests/test_views.py` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which `make check` prints.
 
@@ -117,11 +132,11 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Command | What it does |
 |---|---|
 | `make` | simulates every testbench at tt and prints the typical results table |
-| `make check` | the test command: pytest, then the layout and model builds, then `signoff run` on every configuration in `signoff/` (`ldo.toml` and one `ldo_BLOCK.toml` for each of the seven blocks), then the pending list |
+| `make check` | the test command: the layout and model builds, then pytest, then `signoff run` on every configuration in `signoff/` (`ldo.toml`, one `ldo_BLOCK.toml` for each of the seven blocks and `ldo_macro.toml`), then the pending list |
 | `bash .ci/run` | installs what the checks use and runs `make check`, printing its wall time |
 | `make model` | compiles `model/ldo.va` with OpenVAF into `build/model/ldo.osdi`, which the model bench loads |
-| `make layout` | builds `build/layout/BLOCK.gds` from `layout/BLOCK.tcl` for every drawn block (`make layout-BLOCK` for one) |
-| `make layout-png` | redraws `doc/BLOCK_layout.png` from those GDS files |
+| `make layout` | builds `build/layout/BLOCK.gds` from `layout/BLOCK.tcl` for every drawn block (`make layout-BLOCK` for one), then the macro `build/layout/ldo.gds` and its LEF `build/layout/ldo.lef` |
+| `make layout-png` | redraws `doc/BLOCK_layout.png` and `doc/ldo_layout.png` from those GDS files |
 | `benches/blocks/run BENCH CORNER` | runs a block testbench of `benches/blocks/` at tt, ss_cold, ff_hot or one of the crossings that `benches/blocks/corners/make_corners.sh` writes |
 | `make datasheet` | runs the whole-regulator testbenches at the three corners and each block's own row with the block extracted and from its schematic, four runs at a time, and writes `doc/datasheet.md` from its template with the tables and plots in `doc/datasheet/`. It is not part of `make check`. |
 | `make bursts` | fits the Verilog-A model afresh to the blocks at the three corners with the model bench, runs the model alone through a 5 ms seeded burst of random load steps at each, three corners at a time, and writes `doc/datasheet/bursts.csv` and `doc/datasheet/bursts.png` for the datasheet. It is not part of `make check`, and it ends non-zero when a corner fails, after writing the table. |
@@ -168,8 +183,10 @@ Each planted fault is a patch in `tests/faults/` that signoff's faults check app
 | `pass_gate_on_vout.patch` | one pass finger's gate left on the source strip beside it, so on vout, in `layout/ldo_pass.tcl` | `signoff/ldo_pass.toml` | lvs |
 | `mirror_drain_swapped.patch` | one unit of the PMOS mirror drawn with its drain on diode where vbn was meant, in `layout/ldo_bias.tcl` | `signoff/ldo_bias.toml` | lvs |
 | `switch_gate_on.patch` | the supply switch's gates on on instead of off in `layout/ldo_en.tcl` | `signoff/ldo_en.toml` | lvs |
+| `div_vss_strap_left_out.patch` | the divider's vss strap left out of the macro's routing in `layout/ldo.tcl`, so its taps reach vss only through the substrate, which its substrate marker cuts off | `signoff/ldo_macro.toml` | lvs |
+| `sns_strapped_to_vout.patch` | sns strapped to vout on metal5 inside the macro in `layout/ldo.tcl` | `signoff/ldo_macro.toml` | lvs |
 
-The three faults of `signoff/ldo.toml` patch the block's netlist and its layout script alike, and are built with `make layout`, so LVS still matches and the extraction carries the slip. The layout faults are built with `make layout-BLOCK` and patch the script alone.
+The three faults of `signoff/ldo.toml` patch the block's netlist and its layout script alike, and are built with `make layout`, so LVS still matches and the extraction carries the slip. The layout faults are built with `make layout-BLOCK` (`make layout-ldo` for the macro) and patch the script alone.
 
 ## Documents
 
@@ -177,6 +194,6 @@ The three faults of `signoff/ldo.toml` patch the block's netlist and its layout 
 |---|---|
 | `doc/design_notes.md` | the offset correction, the Verilog-A model and each design failure met, with its cause and fix |
 | `doc/design_review.rst` | the findings of the design review and the run that covers each |
-| `doc/BLOCK_layout.png` | a picture of each block's layout, generated by `make layout-png` |
+| `doc/BLOCK_layout.png`, `doc/ldo_layout.png` | a picture of each block's layout and of the macro, generated by `make layout-png` |
 | `doc/datasheet.md` | the datasheet, generated by `make datasheet` from `doc/datasheet.template.md`, with its figures in `doc/datasheet/electrical.csv`, its runs in `doc/datasheet/runs.csv`, the model's load bursts from `make bursts` in `doc/datasheet/bursts.csv` and its plots |
 | `doc/crossings.md` | results at the corner crossings (supply against temperature, passives against devices), generated by `make crossings` |

@@ -146,20 +146,20 @@ All 54 results pass or are recorded.
 
 | Crossing | pm_deg at 0.1 / 10 mA | ugf_hz at 0.1 / 10 mA | vout_op_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 105.28 / 109.99 | 2.3146e+06 / 1.9132e+06 | 1.0001 / 0.99989 | pass |
-| ff_hot_low_vdd | 91.541 / 104.54 | 2.8237e+06 / 2.4457e+06 | 1.0004 / 0.99948 | pass |
+| ss_cold_high_vdd | 105.73 / 110.39 | 2.3208e+06 / 1.9171e+06 | 1.0001 / 0.99989 | pass |
+| ff_hot_low_vdd | 92 / 104.97 | 2.8313e+06 / 2.4514e+06 | 1.0004 / 0.99948 | pass |
 
 ## startup
 
 | Crossing | settle_us at 0.1 / 10 mA | ibias_ua at 0.1 / 10 mA | vpeak_v at 0.1 / 10 mA | Result |
 |---|---|---|---|---|
-| ss_cold_high_vdd | 9.4343 / 9.7214 | 3.6993 / 3.6973 | 1.0068 / 1.0052 | pass |
-| ff_hot_low_vdd | 8.2639 / 8.5376 | 6.9968 / 6.9942 | 1.0133 / 1.0101 | pass |
+| ss_cold_high_vdd | 9.4438 / 9.7314 | 3.6993 / 3.6973 | 1.0068 / 1.0052 | pass |
+| ff_hot_low_vdd | 8.2723 / 8.5452 | 6.9968 / 6.9942 | 1.0132 / 1.01 | pass |
 
 ## enable
 
 | Crossing | settle_us at 0.1 / 10 mA | ioff_ua at 0.1 / 10 mA | vout_off_mv at 0.1 / 10 mA | toff_us at 0.1 / 10 mA | Result |
 |---|---|---|---|---|---|
-| ss_cold_high_vdd | 3.677 / 4.0161 | 0.00038713 / 0.00038721 | 4.3143 / 4.3143 | 0.39197 / 0.26499 | pass |
-| ff_hot_low_vdd | 1.3076 / 1.6049 | 0.0027102 / 0.0027144 | 2.8612 / 2.8612 | 0.45521 / 0.23162 | pass |
+| ss_cold_high_vdd | 3.6624 / 4.0003 | 0.00038731 / 0.00038756 | 4.3057 / 4.3057 | 0.38771 / 0.26249 | pass |
+| ff_hot_low_vdd | 1.3051 / 1.601 | 0.0027102 / 0.0027151 | 2.8234 / 2.8234 | 0.45174 / 0.22962 | pass |
 

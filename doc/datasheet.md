@@ -72,12 +72,12 @@ The loop is broken between vout and sns and measured by Tian's method. The gain 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin | 0.1 mA | 91.7 | 98.9 | 104.2 | deg | at least 45 | loop | extracted |
-| Unity-gain frequency | 0.1 mA | 2.14 | 2.47 | 2.96 | MHz |  | loop | extracted |
-| Gain margin | 0.1 mA | 10.3 | 12.1 | 14.0 | dB |  | loop | extracted |
-| Phase margin | 10 mA | 105.5 | 106.9 | 108.5 | deg | at least 45 | loop | extracted |
-| Unity-gain frequency | 10 mA | 1.77 | 2.08 | 2.58 | MHz |  | loop | extracted |
-| Gain margin | 10 mA | 13.1 | 13.5 | 13.7 | dB |  | loop | extracted |
+| Phase margin | 0.1 mA | 92.2 | 99.3 | 104.7 | deg | at least 45 | loop | extracted |
+| Unity-gain frequency | 0.1 mA | 2.14 | 2.48 | 2.97 | MHz |  | loop | extracted |
+| Gain margin | 0.1 mA | 10.3 | 12.1 | 14.1 | dB |  | loop | extracted |
+| Phase margin | 10 mA | 105.9 | 107.3 | 108.8 | deg | at least 45 | loop | extracted |
+| Unity-gain frequency | 10 mA | 1.77 | 2.09 | 2.59 | MHz |  | loop | extracted |
+| Gain margin | 10 mA | 12.9 | 13.3 | 13.4 | dB |  | loop | extracted |
 
 ### Supply rejection
 
@@ -85,9 +85,9 @@ PSRR is the ratio of v(vin) to v(vout) in an AC run on the supply. The gates of 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| PSRR | 10 mA, 10 kHz | 68.0 | 73.8 | 76.9 | dB |  | psrr | extracted |
-| PSRR | 10 mA, 100 kHz | 56.0 | 64.9 | 71.7 | dB | at least 22 | psrr | extracted |
-| PSRR | 10 mA, 1 MHz | 35.9 | 39.9 | 44.8 | dB |  | psrr | extracted |
+| PSRR | 10 mA, 10 kHz | 68.0 | 73.8 | 77.0 | dB |  | psrr | extracted |
+| PSRR | 10 mA, 100 kHz | 56.6 | 66.2 | 69.7 | dB | at least 22 | psrr | extracted |
+| PSRR | 10 mA, 1 MHz | 36.7 | 41.0 | 45.5 | dB |  | psrr | extracted |
 
 ### Noise
 
@@ -96,9 +96,9 @@ Noise is a `.noise` estimate at vout with the reference path noiseless.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
 | Output noise density | 0.1 mA, 100 kHz | 38.0 | 41.0 | 42.9 | nV/rtHz |  | noise | extracted |
-| Output noise | 0.1 mA, 10 kHz to 10 MHz | 73.5 | 82.8 | 93.0 | uVrms | at most 100 (stretch) | noise | extracted |
+| Output noise | 0.1 mA, 10 kHz to 10 MHz | 73.0 | 82.2 | 92.5 | uVrms | at most 100 (stretch) | noise | extracted |
 | Output noise density | 10 mA, 100 kHz | 38.0 | 41.0 | 42.9 | nV/rtHz |  | noise | extracted |
-| Output noise | 10 mA, 10 kHz to 10 MHz | 64.0 | 72.0 | 80.7 | uVrms | at most 100 (stretch) | noise | extracted |
+| Output noise | 10 mA, 10 kHz to 10 MHz | 63.7 | 71.7 | 80.4 | uVrms | at most 100 (stretch) | noise | extracted |
 
 ### Trim
 
@@ -122,7 +122,7 @@ A part is trimmed at 27 C, 1.8 V and 0.1 mA. The trim bench searches the code bi
 | Ratio at code 16 against 0.6 |  | -0.016 | 0.000 | 0.000 | steps | -0.5 to 0.5 | trim | extracted |
 | Output change with trim4 open | code 16, 0.1 mA | 0.000 | 0.000 | 0.000 | mV |  | trim | extracted |
 | Output change with trim0 open | code 16, 0.1 mA | 0.000 | 0.000 | 0.000 | mV |  | trim | extracted |
-| Excursion when the code steps 15 to 16 and back | 0.1 mA, 10 ns edges | 5.4 | 5.8 | 8.1 | mV |  | trim | extracted |
+| Excursion when the code steps 15 to 16 and back | 0.1 mA, 10 ns edges | 5.9 | 6.1 | 8.3 | mV |  | trim | extracted |
 
 ### Transients
 
@@ -130,10 +130,10 @@ The load current steps from 0.1 to 10 mA at 20 us and back at 40 us, with 1 us e
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Undershoot | 0.1 to 10 mA in 1 us | 28.9 | 34.1 | 39.4 | mV | at most 100 | step | extracted |
-| Overshoot | 10 to 0.1 mA in 1 us | 45.7 | 50.7 | 54.4 | mV | at most 100 | step | extracted |
-| Start-up time, within 2 % from t = 0 | 0.1 mA, 10 us supply ramp | 7.44 | 8.85 | 10.31 | us | at most 20 | startup | extracted |
-| Start-up time, within 2 % from t = 0 | 10 mA, 10 us supply ramp | 7.71 | 9.12 | 10.63 | us | at most 20 | startup | extracted |
+| Undershoot | 0.1 to 10 mA in 1 us | 28.8 | 34.0 | 39.1 | mV | at most 100 | step | extracted |
+| Overshoot | 10 to 0.1 mA in 1 us | 45.6 | 50.6 | 54.3 | mV | at most 100 | step | extracted |
+| Start-up time, within 2 % from t = 0 | 0.1 mA, 10 us supply ramp | 7.45 | 8.86 | 10.32 | us | at most 20 | startup | extracted |
+| Start-up time, within 2 % from t = 0 | 10 mA, 10 us supply ramp | 7.72 | 9.13 | 10.64 | us | at most 20 | startup | extracted |
 | Bias current after start-up | 0.1 mA | 3.59 | 5.01 | 7.12 | uA | at least 1 | startup | extracted |
 | Bias current after start-up | 10 mA | 3.59 | 5.00 | 7.12 | uA | at least 1 | startup | extracted |
 
@@ -150,37 +150,87 @@ The seven blocks are drawn in Magic by `layout/ldo_bias.tcl`, `layout/ldo_ea.tcl
 | Drawn area of ldo_div |  |  | 5247.2 |  | um2 |  | ldo_div | layout |
 | Drawn area of ldo_trim |  |  | 4612.9 |  | um2 |  | ldo_trim | layout |
 | Drawn area of ldo_en |  |  | 1298.5 |  | um2 |  | ldo_en | layout |
+| Drawn area of the macro ldo |  |  | 42855.0 |  | um2 |  | ldo | layout |
+| Sum of the seven blocks' drawn areas |  |  | 33519.9 |  | um2 |  | ldo | layout |
+| Macro's area over that sum |  |  | 1.278 |  |  |  | ldo | layout |
 
 The table below gives each block's own row, from its locked limits in `signoff/CELL.limits.toml`, on the whole-regulator testbench with only that block extracted, against the same testbench with every block from its schematic.
 
 | Block | Row | Conditions | View | tt | ss_cold | ff_hot | Unit | Limit |
 |---|---|---|---|---|---|---|---|---|
-| ldo_bias | `startup` | 0.1 mA, 10 us supply ramp | schematic | 8.50 | 9.82 | 7.17 | us | at most 20 |
-| ldo_bias | `startup` | 10 mA, 10 us supply ramp | schematic | 8.76 | 10.11 | 7.44 | us | at most 20 |
-| ldo_bias | `startup` | 0.1 mA, 10 us supply ramp | extracted | 8.81 | 10.24 | 7.41 | us | at most 20 |
-| ldo_bias | `startup` | 10 mA, 10 us supply ramp | extracted | 9.07 | 10.54 | 7.68 | us | at most 20 |
+| ldo_bias | `startup` | 0.1 mA, 10 us supply ramp | schematic | 8.50 | 9.83 | 7.17 | us | at most 20 |
+| ldo_bias | `startup` | 10 mA, 10 us supply ramp | schematic | 8.76 | 10.12 | 7.44 | us | at most 20 |
+| ldo_bias | `startup` | 0.1 mA, 10 us supply ramp | extracted | 8.82 | 10.25 | 7.42 | us | at most 20 |
+| ldo_bias | `startup` | 10 mA, 10 us supply ramp | extracted | 9.09 | 10.56 | 7.68 | us | at most 20 |
 | ldo_ea | `output_error` | 0.1 mA, 30 samples | schematic | 5.78 | 5.90 | 5.89 | mV | at most 15 |
 | ldo_ea | `output_error` | 10 mA, 30 samples | schematic | 5.99 | 6.02 | 5.96 | mV | at most 15 |
 | ldo_ea | `output_error` | 0.1 mA, 30 samples | extracted | 6.83 | 6.91 | 6.65 | mV | at most 15 |
 | ldo_ea | `output_error` | 10 mA, 30 samples | extracted | 7.28 | 7.19 | 7.45 | mV | at most 15 |
-| ldo_comp | `phase_margin` | 0.1 mA | schematic | 99.6 | 105.1 | 92.2 | deg | at least 45 |
-| ldo_comp | `phase_margin` | 10 mA | schematic | 107.9 | 109.4 | 106.5 | deg | at least 45 |
-| ldo_comp | `phase_margin` | 0.1 mA | extracted | 100.7 | 105.9 | 93.6 | deg | at least 45 |
-| ldo_comp | `phase_margin` | 10 mA | extracted | 108.5 | 109.9 | 107.3 | deg | at least 45 |
-| ldo_pass | `undershoot` | 0.1 to 10 mA in 1 us | schematic | 33.1 | 28.1 | 37.3 | mV | at most 100 |
-| ldo_pass | `undershoot` | 0.1 to 10 mA in 1 us | extracted | 33.3 | 28.3 | 37.8 | mV | at most 100 |
+| ldo_comp | `phase_margin` | 0.1 mA | schematic | 100.0 | 105.5 | 92.7 | deg | at least 45 |
+| ldo_comp | `phase_margin` | 10 mA | schematic | 108.3 | 109.8 | 107.0 | deg | at least 45 |
+| ldo_comp | `phase_margin` | 0.1 mA | extracted | 101.1 | 106.3 | 94.1 | deg | at least 45 |
+| ldo_comp | `phase_margin` | 10 mA | extracted | 108.9 | 110.3 | 107.7 | deg | at least 45 |
+| ldo_pass | `undershoot` | 0.1 to 10 mA in 1 us | schematic | 33.0 | 28.0 | 37.1 | mV | at most 100 |
+| ldo_pass | `undershoot` | 0.1 to 10 mA in 1 us | extracted | 33.2 | 28.2 | 37.4 | mV | at most 100 |
 | ldo_div | `output_error` | 0.1 mA, 30 samples | schematic | 5.78 | 5.90 | 5.89 | mV | at most 15 |
 | ldo_div | `output_error` | 10 mA, 30 samples | schematic | 5.99 | 6.02 | 5.96 | mV | at most 15 |
 | ldo_div | `output_error` | 0.1 mA, 30 samples | extracted | 5.44 | 5.62 | 5.57 | mV | at most 15 |
 | ldo_div | `output_error` | 10 mA, 30 samples | extracted | 5.88 | 5.91 | 5.87 | mV | at most 15 |
-| ldo_trim | `phase_margin` | 0.1 mA | schematic | 99.6 | 105.1 | 92.2 | deg | at least 45 |
-| ldo_trim | `phase_margin` | 10 mA | schematic | 107.9 | 109.4 | 106.5 | deg | at least 45 |
-| ldo_trim | `phase_margin` | 0.1 mA | extracted | 99.3 | 104.9 | 91.8 | deg | at least 45 |
-| ldo_trim | `phase_margin` | 10 mA | extracted | 107.6 | 109.2 | 106.2 | deg | at least 45 |
-| ldo_en | `startup` | 0.1 mA, 10 us supply ramp | schematic | 8.50 | 9.82 | 7.17 | us | at most 20 |
-| ldo_en | `startup` | 10 mA, 10 us supply ramp | schematic | 8.76 | 10.11 | 7.44 | us | at most 20 |
-| ldo_en | `startup` | 0.1 mA, 10 us supply ramp | extracted | 8.50 | 9.82 | 7.17 | us | at most 20 |
-| ldo_en | `startup` | 10 mA, 10 us supply ramp | extracted | 8.76 | 10.11 | 7.44 | us | at most 20 |
+| ldo_trim | `phase_margin` | 0.1 mA | schematic | 100.0 | 105.5 | 92.7 | deg | at least 45 |
+| ldo_trim | `phase_margin` | 10 mA | schematic | 108.3 | 109.8 | 107.0 | deg | at least 45 |
+| ldo_trim | `phase_margin` | 0.1 mA | extracted | 99.8 | 105.4 | 92.3 | deg | at least 45 |
+| ldo_trim | `phase_margin` | 10 mA | extracted | 108.0 | 109.6 | 106.6 | deg | at least 45 |
+| ldo_en | `startup` | 0.1 mA, 10 us supply ramp | schematic | 8.50 | 9.83 | 7.17 | us | at most 20 |
+| ldo_en | `startup` | 10 mA, 10 us supply ramp | schematic | 8.76 | 10.12 | 7.44 | us | at most 20 |
+| ldo_en | `startup` | 0.1 mA, 10 us supply ramp | extracted | 8.50 | 9.83 | 7.18 | us | at most 20 |
+| ldo_en | `startup` | 10 mA, 10 us supply ramp | extracted | 8.76 | 10.12 | 7.44 | us | at most 20 |
+
+### Macro
+
+The seven blocks are placed and routed by hand in one cell, ldo, by `layout/ldo.tcl`. The pass device and the supply switch stand at the south-east corner, where vin enters along the bottom edge and vout leaves along the east edge. The amplifier stands in the middle, with the compensation and the divider above it and the bias to its west. The trim selector runs along the bottom edge, where the trim pins and en enter, away from fb and vref. Each block sits inside a substrate marker of its own, so a block whose vss strap is left out shows as an open to LVS. The macro's area is 42855.0 um2, 1.278 times the sum of the seven blocks' areas (33519.9 um2), from the LVS check of `signoff/ldo_macro.toml` in the run ldo.
+
+![macro](ldo_layout.png)
+
+The pins below are read from the LEF that Magic writes from the macro (`build/layout/ldo.lef`), in which everything but the pins is obstruction.
+
+The macro is 226.89 x 188.88 um.
+
+| Pin | Direction | Use | Metal | Side | Size (um) | Current |
+|---|---|---|---|---|---|---|
+| vin | inout | power | met5 | east and south | 54.89 x 7.00 | load current plus the quiescent current |
+| vss | inout | ground | met5 | west and south | 168.40 x 4.00 | quiescent current only, because the load current returns outside the macro |
+| vref | input | analog | met2 | north | 0.50 x 1.25 | none (gate input) |
+| vout | output | power | met5 | east | 8.00 x 122.69 | load current, up to 10 mA |
+| sns | input | analog | met2 | north | 2.00 x 2.49 | the divider's current, 25 uA at 1.0 V |
+| en | input | signal | met2 | south | 0.30 x 24.93 | none (gate input with a weak pull-down) |
+| trim4 | input | signal | met2 | west | 4.60 x 0.30 | none (gate input with a weak pull) |
+| trim3 | input | signal | met2 | west | 7.20 x 0.30 | none (gate input with a weak pull) |
+| trim2 | input | signal | met2 | west | 10.40 x 0.30 | none (gate input with a weak pull) |
+| trim1 | input | signal | met2 | west | 13.60 x 0.30 | none (gate input with a weak pull) |
+| trim0 | input | signal | met2 | west | 16.80 x 0.30 | none (gate input with a weak pull) |
+
+The 10 mA path was sized by hand from the drawn geometry, with the kit's sheet and via resistances at 105 C and its electromigration limits at 90 C (`doc/design_notes.md`). No simulation includes it, because extraction is capacitance only.
+
+| Part of the path | Drop at 10 mA, 105 C | Current density | Share of the kit's limit |
+|---|---|---|---|
+| vin pin (metal5, 7 um) and its via arrays, fed from one end | 1.2 mV, 1.5 mV at high resistance | 1.43 mA/um, 0.24 mA a via4 cut | 14 %, 10 % |
+| bridge from the switch's drain strap to the pass device's (metal3, 6 um) | 0.30 mV | 1.67 mA/um | 25 % |
+| vout via arrays and pin (metal5, 8 um), taken at one end | 3.2 mV, 3.8 mV at high resistance | 1.25 mA/um, 53 uA a via4 cut | 12 %, 2 % |
+
+The drop on vin comes off the gate headroom, which is 0.166 V at ss_cold and 10 mA, and the drop on vout adds to the gate voltage that the loop needs, because sns senses at the load.
+
+The table below gives the loop and the load step on the macro extracted flat from its layout (`signoff/ldo_macro.toml`), beside the same testbenches with each block extracted alone and nothing between them (`signoff/ldo.toml`). The difference is the routing between the blocks.
+
+| Quantity | Conditions | View | tt | ss_cold | ff_hot | Unit | Limit | Runs |
+|---|---|---|---|---|---|---|---|---|
+| Phase margin | 0.1 mA | each block extracted alone, no wiring between blocks | 99.3 | 104.7 | 92.2 | deg | at least 45 | tt/loop, ss_cold/loop, ff_hot/loop |
+| Phase margin | 0.1 mA | the macro extracted flat, routing included | 98.6 | 104.0 | 91.5 | deg | at least 45 | macro/tt/loop, macro/ss_cold/loop, macro/ff_hot/loop |
+| Phase margin | 10 mA | each block extracted alone, no wiring between blocks | 107.3 | 108.8 | 105.9 | deg | at least 45 | tt/loop, ss_cold/loop, ff_hot/loop |
+| Phase margin | 10 mA | the macro extracted flat, routing included | 106.6 | 108.2 | 105.1 | deg | at least 45 | macro/tt/loop, macro/ss_cold/loop, macro/ff_hot/loop |
+| Undershoot | 0.1 to 10 mA in 1 us | each block extracted alone, no wiring between blocks | 34.0 | 28.8 | 39.1 | mV | at most 100 | tt/step, ss_cold/step, ff_hot/step |
+| Undershoot | 0.1 to 10 mA in 1 us | the macro extracted flat, routing included | 34.2 | 29.0 | 39.5 | mV | at most 100 | macro/tt/step, macro/ss_cold/step, macro/ff_hot/step |
+| Overshoot | 10 to 0.1 mA in 1 us | each block extracted alone, no wiring between blocks | 50.6 | 45.6 | 54.3 | mV | at most 100 | tt/step, ss_cold/step, ff_hot/step |
+| Overshoot | 10 to 0.1 mA in 1 us | the macro extracted flat, routing included | 50.8 | 45.8 | 54.5 | mV | at most 100 | macro/tt/step, macro/ss_cold/step, macro/ff_hot/step |
 
 ## Power-down
 
@@ -196,8 +246,8 @@ The edges are taken where v(en) crosses half of v(vin). The start-up time runs f
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Start-up time from en, within 2 % | 0.1 mA, supply up | 1.49 | 2.58 | 4.52 | us | at most 20 | enable | extracted |
-| Start-up time from en, within 2 % | 10 mA, supply up | 1.83 | 2.96 | 4.96 | us | at most 20 | enable | extracted |
+| Start-up time from en, within 2 % | 0.1 mA, supply up | 1.48 | 2.56 | 4.50 | us | at most 20 | enable | extracted |
+| Start-up time from en, within 2 % | 10 mA, supply up | 1.82 | 2.94 | 4.92 | us | at most 20 | enable | extracted |
 | Shutdown current | en low, worst code | 0.0004 | 0.0004 | 0.0029 | uA | at most 1 at tt | enable | extracted |
 | Shutdown current | en low, code 0 | 0.0003 | 0.0004 | 0.0029 | uA | at most 1 at tt | enable | extracted |
 | Shutdown current | en low, code 15 | 0.0004 | 0.0004 | 0.0029 | uA | at most 1 at tt | enable | extracted |
@@ -206,7 +256,7 @@ The edges are taken where v(en) crosses half of v(vin). The start-up time runs f
 | Output with en low | supply ramp, and power-down from 0.1 mA | 3.1 | 3.6 | 3.9 | mV | at most 50 | enable | extracted |
 | Output with en low | supply ramp, and power-down from 10 mA | 3.1 | 3.6 | 3.9 | mV | at most 50 | enable | extracted |
 | Discharge time to 50 mV | from 0.1 mA | 0.38 | 0.43 | 0.51 | us |  | enable | extracted |
-| Discharge time to 50 mV | from 10 mA | 0.20 | 0.26 | 0.36 | us |  | enable | extracted |
+| Discharge time to 50 mV | from 10 mA | 0.20 | 0.26 | 0.35 | us |  | enable | extracted |
 
 ![enable](datasheet/enable.png)
 
@@ -303,7 +353,7 @@ The follower in ldo_pass is six separate 100/0.55 um nfet_03v3_nvt fingers, 600 
 
 ### Start-up
 
-The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls the diode node to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The bias filter holds vbp at vin while the supply ramps and charges through its resistor, which adds about 1 us of start-up time at ss_cold. The start-up time is at most 10.31 us at 0.1 mA and 10.63 us at 10 mA over the corners, against a limit of 20 us.
+The bias is a beta-multiplier with a start-up branch. Its pull-up is two 12 um long PMOS in series, because the kit's model refuses a single 20 um device at ss. The pull-up gate is tied to vbn, so it turns itself down once the core runs. The kick device pulls the diode node to vss. An earlier kick that clamped vbp near vbn let the PMOS diode conduct only once vin neared 1.65 V at ss_cold. The kick device is 4 um long, which halves the current peak of a 1 um device for about 0.4 us more start-up time. The bias filter holds vbp at vin while the supply ramps and charges through its resistor, which adds about 1 us of start-up time at ss_cold. The start-up time is at most 10.32 us at 0.1 mA and 10.64 us at 10 mA over the corners, against a limit of 20 us.
 
 ## Behavioural model
 
@@ -324,16 +374,16 @@ The EKV law matters because the follower runs in weak inversion at 0.1 mA, where
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| Undershoot error, model against transistors | 0.1 to 10 mA in 1 us | -5.30 | -4.16 | -3.52 | % | -20 to 20 | model | extracted |
-| Undershoot, Verilog-A model | 0.1 to 10 mA in 1 us | 27.93 | 32.72 | 37.34 | mV |  | model | model, fitted to the extracted blocks |
-| Overshoot, Verilog-A model | 10 to 0.1 mA in 1 us | 44.16 | 49.36 | 53.35 | mV |  | model | model, fitted to the extracted blocks |
-| PSRR, Verilog-A model | 10 mA, 100 kHz | 54.37 | 58.84 | 65.95 | dB |  | model | model, fitted to the extracted blocks |
-| Undershoot, transistors | 0.1 to 10 mA in 1 us | 28.94 | 34.13 | 39.43 | mV |  | model | extracted |
-| Overshoot, transistors | 10 to 0.1 mA in 1 us | 45.70 | 50.73 | 54.44 | mV |  | model | extracted |
-| PSRR, transistors | 10 mA, 100 kHz | 56.03 | 64.95 | 71.69 | dB |  | model | extracted |
+| Undershoot error, model against transistors | 0.1 to 10 mA in 1 us | -4.81 | -4.29 | -3.42 | % | -20 to 20 | model | extracted |
+| Undershoot, Verilog-A model | 0.1 to 10 mA in 1 us | 27.86 | 32.54 | 37.17 | mV |  | model | model, fitted to the extracted blocks |
+| Overshoot, Verilog-A model | 10 to 0.1 mA in 1 us | 44.04 | 49.22 | 53.18 | mV |  | model | model, fitted to the extracted blocks |
+| PSRR, Verilog-A model | 10 mA, 100 kHz | 54.86 | 59.45 | 66.80 | dB |  | model | model, fitted to the extracted blocks |
+| Undershoot, transistors | 0.1 to 10 mA in 1 us | 28.85 | 34.00 | 39.05 | mV |  | model | extracted |
+| Overshoot, transistors | 10 to 0.1 mA in 1 us | 45.57 | 50.59 | 54.27 | mV |  | model | extracted |
+| PSRR, transistors | 10 mA, 100 kHz | 56.63 | 66.25 | 69.71 | dB |  | model | extracted |
 | Worst gate-voltage miss of the fitted pass-device law | 0.1 to 10 mA | 1.88 | 1.91 | 2.23 | mV |  | model | extracted |
 
-The model's undershoot is -5.30 % to -3.52 % from the transistors' over the corners. The supply paths of the amplifier are fitted at 100 kHz and the trim's coupling into fb at 1 MHz, so the model's rejection away from those frequencies is approximate. Its rejection at 100 kHz is the small difference of two nearly equal paths, so it lies 54.37 dB to 65.95 dB where the transistors give 56.03 dB to 71.69 dB.
+The model's undershoot is -4.81 % to -3.42 % from the transistors' over the corners. The supply paths of the amplifier are fitted at 100 kHz and the trim's coupling into fb at 1 MHz, so the model's rejection away from those frequencies is approximate. Its rejection at 100 kHz is the small difference of two nearly equal paths, so it lies 54.86 dB to 66.80 dB where the transistors give 56.63 dB to 69.71 dB.
 
 ### Load bursts
 
@@ -362,7 +412,7 @@ Output voltage of the Verilog-A model `model/ldo.va` over the burst at tt (seed 
 
 ### Runs
 
-Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn areas come from the LVS checks alone of each block's configuration `signoff/CELL.toml`. The runs under `blocks/CELL/` are the testbench of that configuration at each corner, once with the block extracted and once with `--schematic`. Four runs go at a time, each on one core. Only the dc and trim runs and the block runs of ldo_ea and ldo_div hold mismatch, and every other figure is from the nominal devices.
+Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn areas come from the LVS checks alone of each block's configuration `signoff/CELL.toml` and of the macro's `signoff/ldo_macro.toml`. The runs under `macro/` are the loop and load-step testbenches on the macro extracted flat. The runs under `blocks/CELL/` are the testbench of that configuration at each corner, once with the block extracted and once with `--schematic`. Four runs go at a time, each on one core. Only the dc and trim runs and the block runs of ldo_ea and ldo_div hold mismatch, and every other figure is from the nominal devices.
 
 | Run | Command | View |
 |---|---|---|
@@ -408,6 +458,12 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 | ff_hot/enable | `signoff sim signoff/ldo.toml enable --corner ff_hot --out build/datasheet/ff_hot/enable -j 1` | extracted |
 | ff_hot/model | `signoff sim signoff/ldo.toml model --corner ff_hot --out build/datasheet/ff_hot/model -j 1` | extracted |
 | ff_hot/trim | `signoff sim signoff/ldo.toml trim --corner ff_hot --out build/datasheet/ff_hot/trim -j 1` | extracted |
+| macro/tt/loop | `signoff sim signoff/ldo_macro.toml loop --corner tt --out build/datasheet/macro/tt/loop -j 1` | extracted |
+| macro/tt/step | `signoff sim signoff/ldo_macro.toml step --corner tt --out build/datasheet/macro/tt/step -j 1` | extracted |
+| macro/ss_cold/loop | `signoff sim signoff/ldo_macro.toml loop --corner ss_cold --out build/datasheet/macro/ss_cold/loop -j 1` | extracted |
+| macro/ss_cold/step | `signoff sim signoff/ldo_macro.toml step --corner ss_cold --out build/datasheet/macro/ss_cold/step -j 1` | extracted |
+| macro/ff_hot/loop | `signoff sim signoff/ldo_macro.toml loop --corner ff_hot --out build/datasheet/macro/ff_hot/loop -j 1` | extracted |
+| macro/ff_hot/step | `signoff sim signoff/ldo_macro.toml step --corner ff_hot --out build/datasheet/macro/ff_hot/step -j 1` | extracted |
 | ldo_bias | `signoff run signoff/ldo_bias.toml --only lvs --out build/datasheet/ldo_bias -j 1` | layout |
 | ldo_ea | `signoff run signoff/ldo_ea.toml --only lvs --out build/datasheet/ldo_ea -j 1` | layout |
 | ldo_comp | `signoff run signoff/ldo_comp.toml --only lvs --out build/datasheet/ldo_comp -j 1` | layout |
@@ -415,6 +471,7 @@ Each run is one `signoff sim` of one testbench at one corner, with a folder of i
 | ldo_div | `signoff run signoff/ldo_div.toml --only lvs --out build/datasheet/ldo_div -j 1` | layout |
 | ldo_trim | `signoff run signoff/ldo_trim.toml --only lvs --out build/datasheet/ldo_trim -j 1` | layout |
 | ldo_en | `signoff run signoff/ldo_en.toml --only lvs --out build/datasheet/ldo_en -j 1` | layout |
+| ldo | `signoff run signoff/ldo_macro.toml --only lvs --out build/datasheet/ldo -j 1` | layout |
 | blocks/ldo_bias/schematic/tt | `signoff sim signoff/ldo_bias.toml startup --corner tt --out build/datasheet/blocks/ldo_bias/schematic/tt -j 1 --schematic` | schematic |
 | blocks/ldo_bias/schematic/ss_cold | `signoff sim signoff/ldo_bias.toml startup --corner ss_cold --out build/datasheet/blocks/ldo_bias/schematic/ss_cold -j 1 --schematic` | schematic |
 | blocks/ldo_bias/schematic/ff_hot | `signoff sim signoff/ldo_bias.toml startup --corner ff_hot --out build/datasheet/blocks/ldo_bias/schematic/ff_hot -j 1 --schematic` | schematic |
@@ -474,8 +531,6 @@ The stretch rows of the specification gate nothing. Their status in these runs i
 
 The following items stood in `signoff/pending` when this datasheet was made.
 
-| Item | Reason |
-|---|---|
-| `ldo_macro` | the macro is not assembled yet, so signoff/ldo_macro.toml, its configuration on the flat extraction, does not exist |
+Nothing is pending.
 
 Wire resistance inside the drawn blocks is not simulated. `doc/design_notes.md` gives a hand estimate of each strap and the offset that it could cause, which no run checks.

@@ -86,6 +86,30 @@ The table below gives each block's own row, from its locked limits in `signoff/C
 
 {{table:blocks}}
 
+### Macro
+
+The seven blocks are placed and routed by hand in one cell, ldo, by `layout/ldo.tcl`. The pass device and the supply switch stand at the south-east corner, where vin enters along the bottom edge and vout leaves along the east edge. The amplifier stands in the middle, with the compensation and the divider above it and the bias to its west. The trim selector runs along the bottom edge, where the trim pins and en enter, away from fb and vref. Each block sits inside a substrate marker of its own, so a block whose vss strap is left out shows as an open to LVS. The macro's area is {{value:area_ldo:typ}}, {{value:area_ratio:typ}} times the sum of the seven blocks' areas ({{value:area_blocks:typ}}), from the LVS check of `signoff/ldo_macro.toml` in the run ldo.
+
+![macro](ldo_layout.png)
+
+The pins below are read from the LEF that Magic writes from the macro (`build/layout/ldo.lef`), in which everything but the pins is obstruction.
+
+{{table:pins}}
+
+The 10 mA path was sized by hand from the drawn geometry, with the kit's sheet and via resistances at 105 C and its electromigration limits at 90 C (`doc/design_notes.md`). No simulation includes it, because extraction is capacitance only.
+
+| Part of the path | Drop at 10 mA, 105 C | Current density | Share of the kit's limit |
+|---|---|---|---|
+| vin pin (metal5, 7 um) and its via arrays, fed from one end | 1.2 mV, 1.5 mV at high resistance | 1.43 mA/um, 0.24 mA a via4 cut | 14 %, 10 % |
+| bridge from the switch's drain strap to the pass device's (metal3, 6 um) | 0.30 mV | 1.67 mA/um | 25 % |
+| vout via arrays and pin (metal5, 8 um), taken at one end | 3.2 mV, 3.8 mV at high resistance | 1.25 mA/um, 53 uA a via4 cut | 12 %, 2 % |
+
+The drop on vin comes off the gate headroom, which is {{value:gate_margin_10m:ss_cold}} at ss_cold and 10 mA, and the drop on vout adds to the gate voltage that the loop needs, because sns senses at the load.
+
+The table below gives the loop and the load step on the macro extracted flat from its layout (`signoff/ldo_macro.toml`), beside the same testbenches with each block extracted alone and nothing between them (`signoff/ldo.toml`). The difference is the routing between the blocks.
+
+{{table:macro}}
+
 ## Power-down
 
 The pin en is a static CMOS input with levels from vss to vin. With en high the regulator runs as described above, and with en low it is powered down, draws leakage alone and holds vout at vss. An open en reads low through a weak pull-down, which draws about 2 uA from a driver that holds en high, so an undriven part stays powered down.
@@ -211,7 +235,7 @@ The undershoot of a rising edge is vout at the start of the edge less the lowest
 
 ### Runs
 
-Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn areas come from the LVS checks alone of each block's configuration `signoff/CELL.toml`. The runs under `blocks/CELL/` are the testbench of that configuration at each corner, once with the block extracted and once with `--schematic`. Four runs go at a time, each on one core. Only the dc and trim runs and the block runs of ldo_ea and ldo_div hold mismatch, and every other figure is from the nominal devices.
+Each run is one `signoff sim` of one testbench at one corner, with a folder of its own under `build/datasheet`. The dc runs include the 30 mismatch samples of the output-error row, and the line runs are the same testbench without samples at vin = 1.7 and 1.95 V. The drawn areas come from the LVS checks alone of each block's configuration `signoff/CELL.toml` and of the macro's `signoff/ldo_macro.toml`. The runs under `macro/` are the loop and load-step testbenches on the macro extracted flat. The runs under `blocks/CELL/` are the testbench of that configuration at each corner, once with the block extracted and once with `--schematic`. Four runs go at a time, each on one core. Only the dc and trim runs and the block runs of ldo_ea and ldo_div hold mismatch, and every other figure is from the nominal devices.
 
 {{table:runs}}
 

@@ -286,6 +286,55 @@ Each 100 um pass finger is contacted on its gate at the top end only. With the 4
 
 The bias carries at most 14.2 uA (two branches at ff_hot) on one strap, a metal2 line of 0.4 x 31 um from the vin bus to the mirror, about 10 Ohm and 0.14 mV, which the ABBAABBA order cancels to first order along the row. The compensation's straps carry only Cc's current, at most the 20 uA tail while the first stage slews, through about 2.6 Ohm in series with Rz's 13.7 kOhm.
 
+### The macro
+
+`layout/ldo.tcl` places the seven block cells in one cell, ldo, and routes the nets between them by hand. It draws no device of its own, only a p-tap guard ring on vss round the outline and a substrate marker (isosub, 81/53) over each block. The macro is 226.89 x 188.88 um (42855 um2, the figure ldo.area_um2 of `signoff run signoff/ldo_macro.toml`), 1.28 times the sum of the seven blocks' areas (33519.8 um2).
+
+| Place | Block | Turned |
+|---|---|---|
+| bottom edge, west to east | ldo_trim, then ldo_en | ldo_en by 180 degrees, so its drain strap faces the pass device and its pins face west |
+| east edge, above ldo_en | ldo_pass | no |
+| west edge, above ldo_trim | ldo_bias | no |
+| middle, above ldo_trim | ldo_ea | no |
+| above ldo_ea, west | ldo_comp | upside down, so its pins face the amplifier |
+| above ldo_ea, east | ldo_div | no |
+
+The blocks stand 2.5 um apart, so that no two substrate markers touch. Inside a marker the block's taps form a substrate node of its own, which reaches vss only through that block's vss strap. A block whose strap is left out is then an open to LVS, where without the markers Magic's one substrate node would join it to vss and pass. Leaving out the divider's strap gives "port vss lacks 1 res_high_po end" (the fault div_vss_strap_left_out).
+
+The blocks use metal1 to metal3, and metal4 only over the two MIM capacitors. The routing between them is therefore metal4 for the long runs over the blocks and metal3 where two runs cross, over ldo_trim and in the free space east of ldo_ea, which hold no metal3 of their own. Metal5 carries vin, vss and vout alone. Each pin is reached through a stack of single vias of the smallest size, except on the 10 mA path.
+
+| Net | Route |
+|---|---|
+| vg | from the amplifier's vg trunk up to the compensation below ldo_comp, east on metal4 across ldo_ea to the gap between ldo_div and ldo_pass, and up to the pass gate's pin at the top of ldo_pass, with a branch down to the vg pull-down of ldo_en |
+| n1 | metal3 in the 2.5 um channel between ldo_ea and ldo_comp, from the compensation's n1 pin to the amplifier's n1 trunk |
+| fb | metal4 from the amplifier's inverting input straight down across ldo_ea to the trim selector's fb track, 68 um in all, away from every trim and en line |
+| vref | from its pin at the top edge down metal4 in the gap between ldo_comp and ldo_div to the amplifier's non-inverting input |
+| sns | metal2 from its pin at the top edge straight into the divider, 2 um, on its own |
+| th, tl | from the divider's top round its east side on metal4, then west on metal3 along the top of ldo_trim to the string's ends |
+| vbp | metal4 from the bias's vbp strip east across ldo_ea to the amplifier's vbp trunk |
+| on, off | from ldo_en west on metal3 over ldo_trim, with metal4 drops to the trim inverters' rails and up to the bias |
+| vin (bias, amplifier and trim logic) | metal3 from the west end of the switch's vin strap, which carries no switch current, west over ldo_trim, with metal4 risers to each block |
+| en, trim4..trim0 | metal2 from the blocks' own tracks straight to the bottom edge (en) and the west edge (trim4..trim0), away from fb and vref |
+
+fb, vref and vbp do not run beside a trim or en line anywhere, so no vss shield was needed between them. The nearest approach of a switching line to fb is on's metal3 at 5.4 um below the end of fb's metal4 over ldo_trim.
+
+#### The 10 mA path in the macro
+
+The load current enters the vin pin, a metal5 strip 7 um wide along the bottom edge over the switch's vin strap, and goes straight down through 42 via4 cuts, a metal4 plate and 850 via3 cuts into the switch's vin strap. The switch's drain strap meets the pass device's drain strap through a metal3 bridge 6 um wide and 3 um long. The pass device's source strap goes straight up through 3289 via3 cuts, a metal4 plate and 189 via4 cuts into the vout pin, a metal5 strip 8 um wide along the east edge. The figures below are hand estimates from the drawn geometry, with the kit's sheet and via resistances (0.047 Ohm/sq for metal3 and metal4, 0.0285 Ohm/sq for metal5, 3.41 Ohm a via3 cut, 0.38 Ohm a via4 cut) and their temperature coefficients, at 105 C. The electromigration limits are those of the kit's technology LEF at 90 C (6.8 mA/um for metal3 and metal4, 10.17 mA/um for metal5, 0.48 mA a via3 cut, 2.49 mA a via4 cut). The kit gives none at 105 C, and every part below stays under a third of the 90 C limit, so it also holds with the 40 % derating estimated above.
+
+| Part | Resistance at 105 C | Drop at 10 mA | Current density at 10 mA | Share of the kit's limit |
+|---|---|---|---|---|
+| vin pin, metal5, fed from its east end | 0.18 Ohm along the via array | 1.0 mV to the far end of the array (1.2 mV at high resistance) | 1.43 mA/um | 14 % |
+| vin via4 and via3 arrays | 0.010 and 0.0045 Ohm | 0.15 mV | 0.24 mA a via4 cut, 12 uA a via3 cut | 10 %, 2 % |
+| metal4 plate under the vin pin | | | 2.2 mA/um if all of the current crossed it sideways | 32 % |
+| drain bridge, metal3 | 0.030 Ohm | 0.30 mV (0.34 mV) | 1.67 mA/um | 25 % |
+| vout via3 and via4 arrays | 0.0012 and 0.0023 Ohm | 0.04 mV | 3 uA a via3 cut, 53 uA a via4 cut | under 3 % |
+| vout pin, metal5, taken at its bottom end | 0.56 Ohm end to end | 3.2 mV from the top of the pass device (3.8 mV) | 1.25 mA/um | 12 % |
+
+The drop on vin, at most 1.5 mV with high-resistance metal when the integrator feeds the pin from one end, comes off the gate headroom. At ss_cold and 10 mA the gate sits 0.166 V below the 1.45 V ceiling (the datasheet's run ss_cold/dc with every block extracted), so the macro's vin path takes under 1 % of that margin. The drop on vout lies between the pass device and the load. The loop corrects it through sns, which the integrator joins at the load, but the gate must rise by the same amount, so at most 3.8 mV more of the margin goes there. The bridge's drop sits between the switch and the follower's drain, which stands about 0.6 V above vout, and takes nothing from the headroom. Fed into the middle of the switch's drain strap, that strap drops less than the 1.5 mV estimated above for a strap fed from one end.
+
+vss carries only the quiescent current. The divider's 25 uA reaches the vss pin through one via stack (about 8 Ohm at 105 C) and 155 um of metal5 (about 3.4 Ohm), so its foot sits about 0.3 mV above the pin. vout moves by two thirds of that, 0.2 mV, which no simulation includes because extraction is capacitance only.
+
 ### Failures met
 
 - **Latch-up spacing in ldo_bias (LU.2, Magic).** The 40 um wide pair units left their N-diffusion more than 15 um from a p-tap. A p-tap in each gap of the pair row fixed it.
@@ -322,7 +371,7 @@ i  = 2 n beta ut^2 (qf^2 - qr^2) (1 + lambda vds) / (1 + theta 2 n ut qf)
 q  = c_weak v + (c_strong - c_weak) 2 n ut qf                                   for Cgs and Cgd
 ```
 
-The fit weighs each point by its gate voltage, so weak and strong inversion count alike, and it is refused when the law misses any gate sweep by more than 5 mV between 0.1 and 10 mA. The wire estimates cw_fb, cw_n1 and cw_vg of `ip/ldo.sp` are added to the node capacitances, and cw_vbp is placed in the amplifier's runs. The supply currents are taken at 100 kHz, because the vin-to-vg admittance of the core moves with frequency through the vbp filter. On the low-threshold circuit it went from 5.1 uS and 2.5 pF at 1 kHz to 8.6 to 9.5 uS and 0.15 pF above 2 MHz (tt). Written as a capacitor from vin to vg, the 2.3 pF it showed at 100 kHz would have loaded vg in the step, where the core showed 0.27 pF at 1 MHz. The model instead carries it as a current set by vin alone (m7_supply_capacitance is now 1.69 pF at tt, 1.46 pF at ss_cold and 1.90 pF at ff_hot).
+The fit weighs each point by its gate voltage, so weak and strong inversion count alike, and it is refused when the law misses any gate sweep by more than 5 mV between 0.1 and 10 mA. `ip/ldo.sp` holds no wiring between the blocks since the macro was drawn, so the model's node capacitances are those of the extracted blocks alone, as in the transistor runs of `signoff/ldo.toml` that it is compared with. The supply currents are taken at 100 kHz, because the vin-to-vg admittance of the core moves with frequency through the vbp filter. On the low-threshold circuit it went from 5.1 uS and 2.5 pF at 1 kHz to 8.6 to 9.5 uS and 0.15 pF above 2 MHz (tt). Written as a capacitor from vin to vg, the 2.3 pF it showed at 100 kHz would have loaded vg in the step, where the core showed 0.27 pF at 1 MHz. The model instead carries it as a current set by vin alone (m7_supply_capacitance is now 1.69 pF at tt, 1.46 pF at ss_cold and 1.90 pF at ff_hot).
 
 The bench leaves the parameters in `model_parameters.json` in its run folder. `revrail.model_run.run_load` runs the model alone with any piecewise-linear load, which long load bursts use, with parameters from `revrail.model_blocks.characterise` (fresh block runs) or from `revrail.model_run.load_parameters` (such a file).
 
@@ -361,7 +410,7 @@ Before the trim, the rejection at 100 kHz agreed within 0.1 dB (45.97 / 46.00 dB
 - **Pair sweep on one input.** Sweeping inm alone, the fb side saturated at 12.3 uA against 28.2 uA on the other side at ff_hot, because a low inm takes the tail below the mirror's gate and M1 leaves saturation. A differential sweep about 0.6 V still stopped at 23 uA, so the tanh fit was refused. The tail current is now the core's supply current less M7's with M6 off, and gm_pair is fitted within 0.1 V of the balance, where the loop works.
 - **Free n1.** The balance was first found by sweeping inm with n1 free. 1100 of the 2001 points needed dynamic gmin stepping and the run took 2 min 44 s at tt, and a ±0.4 V pair sweep stalled for over 2 min at ss_cold. n1_bias is now found with n1 held (M6 against M7 at vg) and the offset with n1 held at n1_bias, over ±0.15 V, and the block runs take about 8 s a corner.
 - **Mirror pole from two inputs.** The ratio of the n1 currents from inp and from inm gave a pole near 1 GHz, because the lag that both inputs share cancels in it. The current from inm alone follows gm / (1 + j f / fp) with fp = 33 MHz from 1 kHz to 10 MHz at tt, and fp is taken from it at 1 MHz.
-- **Wire estimate on vbp.** Left out of the amplifier's runs, the 30 fF of cw_vbp moved m7_supply_capacitance from 2.31 to 1.91 pF at tt and the model's rejection at 100 kHz by 0.04 dB, because vbp's capacitance to vss sets how far vbp lags vin. The runs now take it from `ip/ldo.sp`.
+- **Wire estimate on vbp.** Left out of the amplifier's runs, the 30 fF of cw_vbp moved m7_supply_capacitance from 2.31 to 1.91 pF at tt and the model's rejection at 100 kHz by 0.04 dB, because vbp's capacitance to vss sets how far vbp lags vin. The runs then took it from `ip/ldo.sp`. Since the wire estimates left `ip/ldo.sp`, vbp carries only the capacitance of the extracted bias.
 - **make model.** The target first reported nothing to do, because `model/` is a folder of that name. It is now phony and builds `build/model/ldo.osdi` from `model/ldo.va`.
 - **Second operating point.** With the bias resistor fault applied, the model's supply AC run at tt found an operating point with vout at 751 V, because M7's current in the model has no compliance and the loop can settle with vg far above its regulating value. A compliance on M7 (tanh of its source-drain voltage over four thermal voltages) removed that point but gave the step run another, latched at vout = 1.7985 V, which the step measurement then read as a small undershoot. The compliance was taken out again. The model's judged runs start from `.nodeset v(vout)=1.0`, as the transistor benches do, and `revrail/step.py` now refuses a level before an edge that lies outside 1.0 V ± 15 mV, for the transistors and the model alike.
 - **Stale model.** An edit of `model/ldo.va` after the build made the bench refuse the older `ldo.osdi`, but only after its block runs. The bench now checks the build before its first run.

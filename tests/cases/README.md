@@ -32,5 +32,21 @@ The measurement tests read these inputs. All of them are the project's own.
 | crossings/ldo/ss_cold_high_vdd/enable.log, crossings/ldo/ff_hot_low_vdd/enable.log | a run of `make crossings` | the logs of the whole-regulator enable runs at the two supply crossings, from a later run than the loop and start-up logs |
 | crossings/loop_refused.log | hand-written | a loop log whose 10 mA run the loop measurement refused |
 | crossings/ldo_comp_loop_failed.log | hand-written | a block testbench log of a run that stopped out of regulation |
+| datasheet_macro_loop.csv | hand-written | the phase margin of the macro's loop runs at the three corners and both loads |
+| datasheet_macro_step_tt.log, datasheet_macro_step_ss_cold.log, datasheet_macro_step_ff_hot.log | hand-written | the post-script output of the macro's step run at each corner, each with its own undershoot and overshoot |
+| datasheet_macro_step_short.log | hand-written | a step post-script output with the overshoot missing |
+| macro_pins.lef | hand-written | a LEF of a 100 x 80 um macro ldo with one pin on each side, vin at the south-east corner |
+| macro_pins_inner.lef | hand-written | the same with sns short of the north edge |
+| macro_pins_two_shapes.lef | hand-written | the same with a second shape on trim0 |
+| macro_pins_no_size.lef | hand-written | the same without SIZE |
+| macro_pins_bad_rect.lef | hand-written | the same with a RECT of three numbers |
+| ldo_pins.lef | hand-written | a LEF holding ldo_div and ldo, with the 11 pins of ldo in another order than the subcircuit's |
+| ldo_pins_wrong.lef | hand-written | the same with vdd for vin and no trim0 |
+| ldo_pins_garbled.lef | hand-written | the same with one RECT missing its ';' |
+| ldo_ports.sp | hand-written | a subcircuit split over continuation lines with parameters, and one whose ports cannot be read |
+| ldo_variants.v | hand-written | a module ldo with vout and vref swapped, and a module ldo_bus with trim as a five-bit bus |
+| ldo_garbled.v | hand-written | a module header without its ';' |
+| ldo_instance.sch | hand-written | one instance of `ip/ldo.sym` with a port pin on each net, which xschem netlists for the views test |
+| ldo_instance_missing.sch | hand-written | one instance of a symbol that does not exist |
 
 `python3 tests/cases/make_cases.py` writes the generated files again.
