@@ -305,38 +305,27 @@ lassign [at ldo_ea 59.48 41.17] ea_vbp_x ea_vbp_y
 stack $ea_vbp_x $ea_vbp_y 3 4
 path metal4 [list $x $y $ea_vbp_x $y $ea_vbp_x $ea_vbp_y]
 
-# string ends of the divider to the trim selector, round the east side of the divider
-set th_y 28.4
-set tl_y 27.5
-set th_x 198.0
-set tl_x 199.2
-lassign [at ldo_div 16.64 81.41] x y
-set th_top [expr {$y + 1.2}]
-paint_box metal2 [expr {$x - 0.5}] [expr {$y - 1.0}] [expr {$x + 0.5}] [expr {$th_top + 0.25}]
-stack $x $th_top 2 3
-hwire metal3 $th_top $x $th_x
-stack $th_x $th_top 3 4
-lassign [at ldo_trim 57.36 5.53] trim_th_x trim_th_y
-stack $trim_th_x $trim_th_y 1 4
-path metal4 [list $th_x $th_top $th_x $th_y]
-stack $th_x $th_y 3 4
-hwire metal3 $th_y $trim_th_x $th_x
-stack $trim_th_x $th_y 3 4
-vwire metal4 $trim_th_x $trim_th_y $th_y
+# string ends of the divider to the trim selector, round the east side of the divider: up from the
+# divider on metal2, east on metal3, down the gap on metal4, west over the trim on metal3 and down
+# on metal4 to the end of the string
+proc string_end {div_x lift down_x run_y trim_x trim_y} {
+    lassign [at ldo_div $div_x 81.41] x y
+    set top [expr {$y + $lift}]
+    paint_box metal2 [expr {$x - 0.5}] [expr {$y - 1.0}] [expr {$x + 0.5}] [expr {$top + 0.25}]
+    stack $x $top 2 3
+    hwire metal3 $top $x $down_x
+    stack $down_x $top 3 4
+    lassign [at ldo_trim $trim_x $trim_y] end_x end_y
+    stack $end_x $end_y 1 4
+    vwire metal4 $down_x $top $run_y
+    stack $down_x $run_y 3 4
+    hwire metal3 $run_y $end_x $down_x
+    stack $end_x $run_y 3 4
+    vwire metal4 $end_x $end_y $run_y
+}
 
-lassign [at ldo_div 20.09 81.41] x y
-set tl_top [expr {$y + 0.3}]
-paint_box metal2 [expr {$x - 0.5}] [expr {$y - 1.0}] [expr {$x + 0.5}] [expr {$tl_top + 0.25}]
-stack $x $tl_top 2 3
-hwire metal3 $tl_top $x $tl_x
-stack $tl_x $tl_top 3 4
-lassign [at ldo_trim 161.28 3.93] trim_tl_x trim_tl_y
-stack $trim_tl_x $trim_tl_y 1 4
-path metal4 [list $tl_x $tl_top $tl_x $tl_y]
-stack $tl_x $tl_y 3 4
-hwire metal3 $tl_y $trim_tl_x $tl_x
-stack $trim_tl_x $tl_y 3 4
-vwire metal4 $trim_tl_x $trim_tl_y $tl_y
+string_end 16.64 1.2 198.0 28.4 57.36 5.53
+string_end 20.09 0.3 199.2 27.5 161.28 3.93
 
 # vref from its pin down the gap between the compensation and the divider
 lassign [at ldo_ea 56.28 68.0] inp_x inp_y

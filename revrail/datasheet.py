@@ -731,22 +731,46 @@ def number_text(value, digits):
 ELECTRICAL_COLUMNS = ["key", "quantity", "condition", "unit", *CORNERS, LAYOUT, "min", "typ", "max", "run", "view"]
 
 
-def write_electrical(rows, path):
+def write_table(path, columns, lines, headline=TABLE_HEADLINE):
     with open(path, "w", newline="") as handle:
-        handle.write(TABLE_HEADLINE + "\n")
+        handle.write(headline + "\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(ELECTRICAL_COLUMNS)
-        for row in rows:
-            figure = row.figure
-            # an absent corner is left blank, and a figure that a run could not give (a gain margin
-            # whose phase never reaches -180 degrees) is written as nan
-            cells = [f"{row.values[corner]:.6g}" if corner in row.values else "" for corner in (*CORNERS, LAYOUT)]
-            cells += ["" if math.isnan(value) else f"{value:.6g}" for value in (row.least, row.typical, row.greatest)]
-            writer.writerow([figure.key, figure.quantity, figure.condition, figure.unit, *cells, figure.run, row.view])
+        writer.writerow(columns)
+        writer.writerows(lines)
 
 
 def uncommented(handle):
     return (line for line in handle if not line.startswith("#"))
+
+
+def read_table_lines(path, columns, what):
+    """The lines of a generated table as dicts, refused when missing, of other columns or ragged."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(uncommented(handle))
+        if reader.fieldnames != columns:
+            raise DatasheetError(f"{path}: not {what}")
+        lines = []
+        for line in reader:
+            if None in line or any(value is None for value in line.values()):
+                raise DatasheetError(f"{path}: ragged line {reader.line_num}")
+            lines.append(line)
+    if not lines:
+        raise DatasheetError(f"{path}: empty")
+    return lines
+
+
+def write_electrical(rows, path):
+    lines = []
+    for row in rows:
+        figure = row.figure
+        # an absent corner is left blank, and a figure that a run could not give (a gain margin
+        # whose phase never reaches -180 degrees) is written as nan
+        cells = [f"{row.values[corner]:.6g}" if corner in row.values else "" for corner in (*CORNERS, LAYOUT)]
+        cells += ["" if math.isnan(value) else f"{value:.6g}" for value in (row.least, row.typical, row.greatest)]
+        lines.append([figure.key, figure.quantity, figure.condition, figure.unit, *cells, figure.run, row.view])
+    write_table(path, ELECTRICAL_COLUMNS, lines)
 
 
 def read_electrical(path):
@@ -782,66 +806,43 @@ RUN_COLUMNS = ["run", "bench", "corner", "command", "view"]
 
 
 def write_runs(runs, views, root, path, signoff="signoff", schematic=False):
-    with open(path, "w", newline="") as handle:
-        handle.write(TABLE_HEADLINE + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(RUN_COLUMNS)
-        for run in runs:
-            words = run.command(root, os.path.basename(signoff), schematic)
-            writer.writerow([run.name, run.bench, run.corner, " ".join(words), views[run.name]])
+    write_table(path, RUN_COLUMNS, [[run.name, run.bench, run.corner,
+                                     " ".join(run.command(root, os.path.basename(signoff), schematic)),
+                                     views[run.name]] for run in runs])
 
 
 def read_runs(path):
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: missing")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(uncommented(handle))
-        if reader.fieldnames != RUN_COLUMNS:
-            raise DatasheetError(f"{path}: not a run table")
-        runs = list(reader)
-    if not runs or any(None in run for run in runs):
-        raise DatasheetError(f"{path}: empty or ragged")
-    return runs
+    return read_table_lines(path, RUN_COLUMNS, "a run table")
 
 
 BLOCK_COLUMNS = ["cell", "row", "condition", "unit", "view", *CORNERS]
 
 
+def corner_values(line, path, name):
+    """The finite number of each corner in one line of a generated table."""
+    values = {}
+    for corner in CORNERS:
+        try:
+            values[corner] = float(line[corner])
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} at {corner} = {line[corner]} is not a number") from None
+        if not math.isfinite(values[corner]):
+            raise DatasheetError(f"{path}: {name} at {corner} is not finite")
+    return values
+
+
 def write_blocks(rows, path):
-    with open(path, "w", newline="") as handle:
-        handle.write(TABLE_HEADLINE + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(BLOCK_COLUMNS)
-        for row in rows:
-            writer.writerow([row.cell, row.row, row.condition, row.unit, row.view,
-                             *[f"{row.values[corner]:.6g}" for corner in CORNERS]])
+    write_table(path, BLOCK_COLUMNS, [[row.cell, row.row, row.condition, row.unit, row.view,
+                                       *[f"{row.values[corner]:.6g}" for corner in CORNERS]] for row in rows])
 
 
 def read_blocks(path):
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: missing")
     rows = []
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(uncommented(handle))
-        if reader.fieldnames != BLOCK_COLUMNS:
-            raise DatasheetError(f"{path}: not a table of the blocks' rows")
-        for line in reader:
-            if None in line or any(value is None for value in line.values()):
-                raise DatasheetError(f"{path}: ragged line {reader.line_num}")
-            if line["cell"] not in DRAWN or line["view"] not in BLOCK_VIEWS:
-                raise DatasheetError(f"{path}: line {reader.line_num} is of no drawn block and view")
-            values = {}
-            for corner in CORNERS:
-                try:
-                    values[corner] = float(line[corner])
-                except ValueError:
-                    raise DatasheetError(f"{path}: {line['cell']} {line['row']} at {corner} = {line[corner]} "
-                                         "is not a number") from None
-                if not math.isfinite(values[corner]):
-                    raise DatasheetError(f"{path}: {line['cell']} {line['row']} at {corner} is not finite")
-            rows.append(BlockRow(line["cell"], line["row"], line["condition"], line["unit"], line["view"], values))
-    if not rows:
-        raise DatasheetError(f"{path}: no rows")
+    for number, line in enumerate(read_table_lines(path, BLOCK_COLUMNS, "a table of the blocks' rows"), 1):
+        if line["cell"] not in DRAWN or line["view"] not in BLOCK_VIEWS:
+            raise DatasheetError(f"{path}: row {number} is of no drawn block and view")
+        values = corner_values(line, path, f"{line['cell']} {line['row']}")
+        rows.append(BlockRow(line["cell"], line["row"], line["condition"], line["unit"], line["view"], values))
     return rows
 
 
@@ -927,36 +928,19 @@ def macro_rows(root, by_corner):
 
 
 def write_macro(rows, path):
-    with open(path, "w", newline="") as handle:
-        handle.write(TABLE_HEADLINE + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(MACRO_COLUMNS)
-        for row in rows:
-            writer.writerow([row.key, row.quantity, row.condition, row.unit, row.view,
-                             *[f"{row.values[corner]:.6g}" for corner in CORNERS], row.runs])
+    write_table(path, MACRO_COLUMNS, [[row.key, row.quantity, row.condition, row.unit, row.view,
+                                       *[f"{row.values[corner]:.6g}" for corner in CORNERS], row.runs]
+                                      for row in rows])
 
 
 def read_macro(path):
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: missing")
     rows = []
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(uncommented(handle))
-        if reader.fieldnames != MACRO_COLUMNS:
-            raise DatasheetError(f"{path}: not a table of the macro's figures")
-        for line in reader:
-            if None in line or any(value is None for value in line.values()):
-                raise DatasheetError(f"{path}: ragged line {reader.line_num}")
-            if line["view"] not in MACRO_VIEWS:
-                raise DatasheetError(f"{path}: line {reader.line_num} has no known view")
-            try:
-                values = {corner: float(line[corner]) for corner in CORNERS}
-            except ValueError:
-                raise DatasheetError(f"{path}: line {reader.line_num} holds a value that is not a number") from None
-            if not all(math.isfinite(value) for value in values.values()):
-                raise DatasheetError(f"{path}: line {reader.line_num} holds a value that is not finite")
-            rows.append(MacroRow(line["key"], line["quantity"], line["condition"], line["unit"], line["view"],
-                                 values, line["runs"]))
+    for number, line in enumerate(read_table_lines(path, MACRO_COLUMNS, "a table of the macro's figures"), 1):
+        if line["view"] not in MACRO_VIEWS:
+            raise DatasheetError(f"{path}: row {number} has no known view")
+        values = corner_values(line, path, f"{line['key']} {line['view']}")
+        rows.append(MacroRow(line["key"], line["quantity"], line["condition"], line["unit"], line["view"],
+                             values, line["runs"]))
     found = sorted((row.key, row.view) for row in rows)
     wanted = sorted((figure[0], view) for figure in MACRO_FIGURES for view in MACRO_VIEWS)
     if found != wanted:
@@ -1017,24 +1001,13 @@ def read_pins(path):
 
 
 def write_pins(pins, path):
-    with open(path, "w", newline="") as handle:
-        handle.write(TABLE_HEADLINE + " and build/layout/ldo.lef\n")
-        writer = csv.DictWriter(handle, PIN_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(pins)
+    write_table(path, PIN_COLUMNS, [[pin[name] for name in PIN_COLUMNS] for pin in pins],
+                TABLE_HEADLINE + " and build/layout/ldo.lef")
 
 
 def pins_table(doc):
     path = os.path.join(doc, "datasheet", "pins.csv")
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: missing")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(uncommented(handle))
-        if reader.fieldnames != PIN_COLUMNS:
-            raise DatasheetError(f"{path}: not a pin table")
-        pins = list(reader)
-    if not pins or any(None in pin or None in pin.values() for pin in pins):
-        raise DatasheetError(f"{path}: empty or ragged")
+    pins = read_table_lines(path, PIN_COLUMNS, "a pin table")
     body = []
     for pin in pins:
         kind = "trim" if pin["pin"].startswith("trim") else pin["pin"]
