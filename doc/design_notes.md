@@ -335,6 +335,11 @@ The drop on vin, at most 1.5 mV with high-resistance metal when the integrator f
 
 vss carries only the quiescent current. The divider's 25 uA reaches the vss pin through one via stack (about 8 Ohm at 105 C) and 155 um of metal5 (about 3.4 Ohm), so its foot sits about 0.3 mV above the pin. vout moves by two thirds of that, 0.2 mV, which no simulation includes because extraction is capacitance only.
 
+#### Failures met in the macro
+
+- **One cell name, two contents.** Each block is drawn in a Magic session of its own, and the generators gave four device cells of ldo_bias, ldo_en and ldo_trim the same names with other contents (found by comparing the blocks' GDS files), so one session cannot hold both under one name. `gds unique yes` before the reads renames a later block's cells as they are read, and each placed block was compared with its own GDS by XOR and found identical.
+- **Outline past the edge.** The en pin's metal2 wire ended on the bottom edge with half its width beyond it, so the LEF came out with its origin at -0.15 um. The wire now ends half a width inside the edge.
+
 ### Failures met
 
 - **Latch-up spacing in ldo_bias (LU.2, Magic).** The 40 um wide pair units left their N-diffusion more than 15 um from a p-tap. A p-tap in each gap of the pair row fixed it.
